@@ -1,0 +1,44 @@
+# cumulus-rectifier build
+
+CELLS := pmos_pair nmos_switch cg_comparator rearm_sense delay_cell sr_latch gate_driver bias_mirror
+NETLIST_DIR := build/xschem
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+
+# post-processing scripts of the benches call python3 from the environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all netlist venv pytest signoff test rectify clean
+
+all: netlist
+
+netlist: $(CELLS:%=$(NETLIST_DIR)/%.spice)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+$(NETLIST_DIR)/%.spice: xschem/%.sch
+	@mkdir -p $(NETLIST_DIR) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(NETLIST_DIR) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+venv: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+
+pytest: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist $(PYTHON)
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+test: netlist pytest signoff
+
+rectify: netlist $(PYTHON)
+	signoff sim signoff/cumulus.toml steady --corner typical --samples 0
+
+clean:
+	rm -rf build

@@ -1,0 +1,486 @@
+"""Figures of the cumulus rectifier from ngspice wrdata records."""
+
+import argparse
+import sys
+
+import numpy as np
+
+CYCLES = 10
+
+STEADY_COLUMNS = (
+    "time", "v_acp", "v_acn", "i_acp", "i_acn", "i_pgp", "i_pgn", "v_vout",
+    "i_load", "v_vddc", "i_vddc", "i_bias", "v_ngp", "v_ngn",
+)
+STARTUP_COLUMNS = ("time", "v_vout", "v_vddc", "v_ngp", "v_ngn", "v_acp", "v_acn")
+
+FORWARD_THRESHOLD = 0.02
+DEAD_SHARE = 0.01
+DEAD_CHARGE = 1e-12
+AMPLITUDE_TOLERANCE = 0.01
+SETTLE_TOLERANCE = 0.005
+START_TOLERANCE = 1e-3
+
+
+class MeasureError(Exception):
+    pass
+
+
+# record reading
+
+def read_record(path, needed):
+    try:
+        with open(path) as handle:
+            lines = handle.read().rstrip().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror or error}") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path} is not a text record") from None
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    names = [name.lower() for name in lines[0].split()]
+    missing = [name for name in needed if name not in names]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)}")
+    doubled = [name for name in needed if names.count(name) > 1]
+    if doubled:
+        raise MeasureError(f"{path} has column {', '.join(doubled)} more than once")
+
+    rows = [line.split() for line in lines[1:]]
+    if len(rows) < 2:
+        raise MeasureError(f"{path} has fewer than two data rows")
+    for number, fields in enumerate(rows, start=2):
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path} line {number} has {len(fields)} fields, the header has {len(names)}"
+            )
+
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        for number, fields in enumerate(rows, start=2):
+            for name, field in zip(names, fields):
+                try:
+                    float(field)
+                except ValueError:
+                    raise MeasureError(
+                        f"{path} line {number} column {name}: '{field}' is not a number"
+                    ) from None
+        raise MeasureError(f"{path} has a field that is not a number") from None
+
+    bad = np.argwhere(~np.isfinite(data))
+    if len(bad):
+        row, column = bad[0]
+        raise MeasureError(f"{path} line {row + 2} column {names[column]} is {data[row, column]}")
+
+    columns = {name: data[:, names.index(name)] for name in needed}
+    step = np.diff(columns["time"])
+    if np.any(step <= 0):
+        row = int(np.flatnonzero(step <= 0)[0])
+        raise MeasureError(f"{path} time does not increase at line {row + 3}")
+    return columns
+
+
+def check_span(time, tstop, period):
+    if time[-1] < tstop - period / 2:
+        raise MeasureError(
+            f"record is truncated, it ends at {time[-1]:.6g} s and tstop is {tstop:.6g} s"
+        )
+    first = min(tstop, time[-1]) - CYCLES * period
+    if time[0] > first + START_TOLERANCE * period:
+        raise MeasureError(
+            f"record starts at {time[0]:.6g} s and covers less than {CYCLES} cycles"
+        )
+
+
+# piecewise-linear waveform helpers
+
+def sample(time, values, at):
+    index = np.clip(np.searchsorted(time, at), 1, len(time) - 1)
+    weight = np.clip((at - time[index - 1]) / (time[index] - time[index - 1]), 0.0, 1.0)
+    return values[..., index - 1] * (1 - weight) + values[..., index] * weight
+
+
+def clip(time, values, start, end):
+    low = np.searchsorted(time, start, side="right")
+    high = np.searchsorted(time, end, side="left")
+    times = np.concatenate(([start], time[low:high], [end]))
+    inner = values[..., low:high]
+    first = np.expand_dims(sample(time, values, start), -1)
+    last = np.expand_dims(sample(time, values, end), -1)
+    return times, np.concatenate((first, inner, last), axis=-1)
+
+
+def roll(time, values, start, end, pivot):
+    """Span [start, end] rotated to begin at pivot.
+
+    The span holds exactly ten periods, so the piece before pivot is moved past
+    the end, where it completes the last cycle.
+    """
+    if pivot <= start:
+        return clip(time, values, start, end)
+    tail_time, tail = clip(time, values, pivot, end)
+    head_time, head = clip(time, values, start, pivot)
+    return (
+        np.concatenate((tail_time, head_time + (end - start))),
+        np.concatenate((tail, head), axis=-1),
+    )
+
+
+def integral(time, values):
+    return np.sum((values[..., 1:] + values[..., :-1]) * np.diff(time), axis=-1) / 2
+
+
+def average(time, values):
+    return integral(time, values) / (time[-1] - time[0])
+
+
+def positive_area(time, values):
+    before, after = values[:-1], values[1:]
+    high_before, high_after = np.maximum(before, 0), np.maximum(after, 0)
+    mixed = before * after < 0
+    spread = np.where(mixed, np.abs(before) + np.abs(after), 1.0)
+    height = np.where(
+        mixed, (high_before**2 + high_after**2) / spread, high_before + high_after
+    )
+    return float(np.sum(height * np.diff(time)) / 2)
+
+
+def time_above(time, values):
+    before, after = values[:-1], values[1:]
+    mixed = before * after < 0
+    spread = np.where(mixed, np.abs(before) + np.abs(after), 1.0)
+    share = np.where(
+        mixed, (np.maximum(before, 0) + np.maximum(after, 0)) / spread, before + after > 0
+    )
+    return float(np.sum(share * np.diff(time)))
+
+
+def crossings(time, values, rising):
+    below = values < 0
+    if rising:
+        index = np.flatnonzero(below[:-1] & ~below[1:])
+    else:
+        index = np.flatnonzero(~below[:-1] & below[1:])
+    before, after = values[index], values[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * before / (before - after)
+
+
+def within(times, start, end):
+    return times[(times >= start) & (times < end)]
+
+
+# cycles
+
+def cycle_edges(time, difference, start, end, period, offset):
+    """Cycle boundaries on the rolled axis that begins at the first one."""
+    length = end - start
+    rising = crossings(*clip(time, difference, start, end), rising=True)
+    edges = np.sort((rising + offset - start) % length) + start
+
+    kept = []
+    for edge in edges:
+        if not kept or edge - kept[-1] >= period / 2:
+            kept.append(edge)
+    if len(kept) > 1 and kept[0] + length - kept[-1] < period / 2:
+        kept.pop()
+
+    if len(kept) < CYCLES:
+        return start + period * np.arange(CYCLES + 1)
+    return np.append(kept, kept[0] + length)
+
+
+def period_slices(time, values, start, period):
+    for number in range(CYCLES):
+        yield clip(time, values, start + number * period, start + (number + 1) * period)
+
+
+def amplitude_of(time, difference, start, period):
+    peaks = [np.max(np.abs(piece)) for _, piece in period_slices(time, difference, start, period)]
+    return float(np.mean(peaks))
+
+
+def settling_of(time, vout, start, period):
+    means = [average(*piece) for piece in period_slices(time, vout, start, period)]
+    return means[-1] - means[0]
+
+
+# switches
+
+class Switch:
+    def __init__(self, name, gate, terminal, current=None):
+        self.name = name
+        self.gate = gate
+        self.terminal = terminal
+        self.current = current
+        self.missed = 0
+        self.close = []
+        self.window = []
+        self.margin = []
+        self.early = 0.0
+        self.late = 0.0
+
+
+def measure_switch(switch, record, start, end, period, offset, conduction):
+    time = record["time"]
+    difference = record["v_acp"] - record["v_acn"]
+    edges = cycle_edges(time, difference, start, end, period, offset * period)
+
+    signals = [switch.gate - record["v_vddc"] / 2, switch.terminal]
+    if conduction:
+        signals.append(switch.current)
+    rolled_time, rolled = roll(time, np.array(signals), start, end, edges[0])
+    gate, terminal = rolled[0], rolled[1]
+
+    gate_rises = crossings(rolled_time, gate, rising=True)
+    gate_falls = crossings(rolled_time, gate, rising=False)
+    terminal_falls = crossings(rolled_time, terminal, rising=False)
+
+    if conduction:
+        current = rolled[2]
+        threshold = FORWARD_THRESHOLD * np.max(current)
+
+    for cycle_start, cycle_end in zip(edges[:-1], edges[1:]):
+        rises = within(gate_rises, cycle_start, cycle_end)
+        switch.missed += abs(len(rises) - 1)
+        falls = within(terminal_falls, cycle_start, cycle_end)
+        if len(rises) and len(falls):
+            switch.close.append(rises[0] - falls[0])
+
+        if not conduction:
+            continue
+        cycle_time, cycle_current = clip(rolled_time, current, cycle_start, cycle_end)
+        switch.window.append(time_above(cycle_time, cycle_current - threshold))
+
+        # reverse charge around the forward start
+        if cycle_current[0] > threshold:
+            forward_start = cycle_start
+        else:
+            starts = crossings(cycle_time, cycle_current - threshold, rising=True)
+            forward_start = starts[0] if len(starts) else cycle_end
+        switch.early += positive_area(*clip(cycle_time, -cycle_current, cycle_start, forward_start))
+        switch.late += positive_area(*clip(cycle_time, -cycle_current, forward_start, cycle_end))
+
+        # opening against current reversal
+        drops = crossings(cycle_time, cycle_current - threshold, rising=False)
+        if not len(drops) or not len(rises):
+            continue
+        zeros = crossings(cycle_time, cycle_current, rising=False)
+        zeros = zeros[zeros >= drops[-1]]
+        gate_off = within(gate_falls, rises[0], cycle_end)
+        if len(zeros) and len(gate_off):
+            switch.margin.append(zeros[0] - gate_off[0])
+
+    switch.window = [width for width in switch.window if width > 0]
+
+
+def switches_of(record, with_current):
+    return (
+        Switch("p", record["v_ngp"], record["v_acp"], record["i_pgp"] if with_current else None),
+        Switch("n", record["v_ngn"], record["v_acn"], record["i_pgn"] if with_current else None),
+    )
+
+
+# Switch N conducts while v_acp - v_acn is positive, so its gate rises right at the
+# rising zero crossing. We put its cycle boundaries a quarter period earlier, and
+# those of switch P a quarter period later, to keep every edge clear of a boundary.
+OFFSETS = {"p": 0.25, "n": -0.25}
+
+
+# steady state
+
+def steady(record, freq, amplitude, tstop):
+    period = 1 / freq
+    time = record["time"]
+    check_span(time, tstop, period)
+    start, end = tstop - CYCLES * period, time[-1]
+    span_start = end - CYCLES * period
+    notes = []
+
+    def mean(values):
+        return float(average(*clip(time, values, start, end)))
+
+    v_acp, v_acn = record["v_acp"], record["v_acn"]
+    v_vout = record["v_vout"]
+    difference = v_acp - v_acn
+
+    # power
+    pin = mean(v_acp * record["i_acp"] + v_acn * record["i_acn"])
+    pout = mean(v_vout * record["i_load"])
+    if pin <= 0:
+        raise MeasureError(f"input power is {pin:.6g} W, not positive; check the current signs")
+    control = mean(record["v_vddc"] * record["i_vddc"] + v_vout * record["i_bias"])
+
+    # amplitude and output
+    amplitude_v = amplitude_of(time, difference, span_start, period)
+    vout_v = mean(v_vout)
+    drift = settling_of(time, v_vout, span_start, period)
+    _, terminals = clip(time, np.array([v_acp, v_acn]), start, end)
+
+    # reverse charge
+    switches = switches_of(record, with_current=True)
+    forward, reverse = {}, {}
+    for switch in switches:
+        current_time, current = clip(time, switch.current, start, end)
+        forward[switch.name] = positive_area(current_time, current)
+        reverse[switch.name] = positive_area(current_time, -current)
+    cycles_in_window = (end - start) * freq
+    share = {}
+    for switch, other in zip(switches, switches[::-1]):
+        charge = forward[switch.name]
+        dead = charge < DEAD_SHARE * forward[other.name] or charge < DEAD_CHARGE * cycles_in_window
+        share[switch.name] = None if dead else 100 * reverse[switch.name] / charge
+
+    # cycle timing
+    for switch in switches:
+        conduction = share[switch.name] is not None
+        measure_switch(switch, record, span_start, end, period, OFFSETS[switch.name], conduction)
+
+    worst = max(switches, key=lambda switch: 100.0 if share[switch.name] is None else share[switch.name])
+    reverse_pct = 100.0 if share[worst.name] is None else share[worst.name]
+
+    figures = [
+        ("pce_pct", 100 * pout / pin),
+        ("vcr", vout_v / amplitude_v),
+        ("amplitude_v", amplitude_v),
+        ("vout_v", vout_v),
+        ("drift_mv", 1e3 * drift),
+        ("pin_mw", 1e3 * pin),
+        ("pout_mw", 1e3 * pout),
+        ("control_mw", 1e3 * control),
+        ("reverse_pct", reverse_pct),
+    ]
+    if share[worst.name] is None:
+        notes.append(f"switch {worst.name.upper()} carries no forward current, reverse split left out")
+    else:
+        split = worst.early + worst.late
+        early = worst.early / split if split > 0 else 0.0
+        late = worst.late / split if split > 0 else 0.0
+        figures.append(("reverse_early_pct", reverse_pct * early))
+        figures.append(("reverse_late_pct", reverse_pct * late))
+    figures.append(("missed_pulses", sum(switch.missed for switch in switches)))
+
+    for name, attribute in (("window_ns", "window"), ("close_ns", "close"), ("off_margin_ns", "margin")):
+        values = [value for switch in switches for value in getattr(switch, attribute)]
+        if not values:
+            notes.append(f"no cycle has the edges for {name}, left out")
+        elif name == "off_margin_ns":
+            figures.append((name, 1e9 * min(values)))
+        else:
+            figures.append((name, 1e9 * float(np.mean(values))))
+
+    figures.append(("vds_max_v", float(np.max(terminals))))
+    figures.append(("vgd_max_v", float(np.max(np.abs(terminals[0] - terminals[1])))))
+
+    # acceptance of the record
+    if abs(amplitude_v - amplitude) > AMPLITUDE_TOLERANCE * amplitude:
+        raise MeasureError(
+            f"amplitude is {amplitude_v:.6g} V, more than 1% from the requested {amplitude:.6g} V"
+        )
+    if abs(drift) > SETTLE_TOLERANCE * abs(vout_v):
+        raise MeasureError(
+            f"VOUT drifts {1e3 * drift:.6g} mV over the last {CYCLES} cycles, not settled"
+        )
+    return figures, notes
+
+
+# start-up
+
+def startup(record, freq, tstop):
+    period = 1 / freq
+    time = record["time"]
+    check_span(time, tstop, period)
+    start, end = tstop - CYCLES * period, time[-1]
+    span_start = end - CYCLES * period
+    v_vout = record["v_vout"]
+
+    vfinal = float(average(*clip(time, v_vout, start, end)))
+    if vfinal <= 0:
+        raise MeasureError(f"final VOUT is {vfinal:.6g} V, the output never rose")
+    settling = settling_of(time, v_vout, span_start, period)
+    if abs(settling) > SETTLE_TOLERANCE * vfinal:
+        raise MeasureError(
+            f"VOUT moves {1e3 * settling:.6g} mV over the last {CYCLES} cycles, not settled"
+        )
+
+    # first pass through 90%
+    level = 0.9 * vfinal
+    index = int(np.argmax(v_vout >= level))
+    if index == 0:
+        t90 = time[0]
+    else:
+        before, after = v_vout[index - 1], v_vout[index]
+        t90 = time[index - 1] + (time[index] - time[index - 1]) * (level - before) / (after - before)
+
+    difference = record["v_acp"] - record["v_acn"]
+    switches = switches_of(record, with_current=False)
+    for switch in switches:
+        measure_switch(switch, record, span_start, end, period, OFFSETS[switch.name], False)
+
+    figures = [
+        ("vfinal_v", vfinal),
+        ("t90_us", 1e6 * t90),
+        ("amplitude_v", amplitude_of(time, difference, span_start, period)),
+        ("missed_pulses", sum(switch.missed for switch in switches)),
+    ]
+    return figures, []
+
+
+# command line
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise MeasureError(message)
+
+
+def positive(text):
+    value = float(text)
+    if not np.isfinite(value) or value <= 0:
+        raise ValueError(text)
+    return value
+
+
+def build_parser():
+    parser = Parser(prog="python3 -m cumulus.measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name in ("steady", "startup"):
+        command = commands.add_parser(name)
+        command.add_argument("record")
+        command.add_argument("--freq", type=positive, required=True)
+        command.add_argument("--tstop", type=positive, required=True)
+        if name == "steady":
+            command.add_argument("--amplitude", type=positive, required=True)
+    return parser
+
+
+def format_value(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{value:.6g}"
+
+
+def main(argv=None):
+    try:
+        args = build_parser().parse_args(argv)
+        if args.command == "steady":
+            record = read_record(args.record, STEADY_COLUMNS)
+            figures, notes = steady(record, args.freq, args.amplitude, args.tstop)
+        else:
+            record = read_record(args.record, STARTUP_COLUMNS)
+            figures, notes = startup(record, args.freq, args.tstop)
+        for name, value in figures:
+            if not np.isfinite(value):
+                raise MeasureError(f"{name} is {value}")
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 2
+
+    for note in notes:
+        print(f"measure: {note}", file=sys.stderr)
+    for name, value in figures:
+        print(f"{name} = {format_value(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,21 @@
+* channel: one control channel and the NMOS switch it fires
+.subckt channel ac vddc gnd pgnd vbn bgood dly2 dly1 dly0
+
+* trip, pulse, on-time
+xcmp ac vddc gnd vbn arm cmp cg_comparator
+xpulse cmp dly arm bgood pulse pulseb vddc gnd sr_latch
+xdly pulse dly vddc gnd vbn dly2 dly1 dly0 delay_cell
+
+* re-arm once the terminal is back up
+xsense ac vddc gnd rearm rearm_sense
+xarm rearm dly vddc bgood arm armb vddc gnd sr_latch
+
+* switch
+xdrv pulseb ng vddc gnd gate_driver
+xsw ac ng pgnd gnd nmos_switch
+
+* estimated wire loads: comparator to latch, driver to switch gate
+xwcmp cmp gnd cparasitic C=10f
+xwng ng gnd cparasitic C=40f
+xwac ac gnd cparasitic C=20f
+.ends channel

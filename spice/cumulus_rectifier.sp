@@ -1,0 +1,15 @@
+* cumulus_rectifier: power stage, bias and both channels
+.include channel.sp
+
+.subckt cumulus_rectifier ac_p ac_n vout vddc gnd pgnd_p pgnd_n ibias dly2 dly1 dly0
+xpair ac_p ac_n vout pmos_pair
+xbias ibias vbn bgood vddc gnd bias_mirror
+xchp ac_p vddc gnd pgnd_p vbn bgood dly2 dly1 dly0 channel
+xchn ac_n vddc gnd pgnd_n vbn bgood dly2 dly1 dly0 channel
+
+* estimated wire loads: bias lines run the width of the macro
+xwvbn vbn gnd cparasitic C=30f
+xwbgood bgood gnd cparasitic C=30f
+xwacp ac_p gnd cparasitic C=50f
+xwacn ac_n gnd cparasitic C=50f
+.ends cumulus_rectifier

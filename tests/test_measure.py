@@ -1,0 +1,352 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cumulus import measure
+
+FREQ = 13.56e6
+PERIOD = 1 / FREQ
+OMEGA = 2 * np.pi * FREQ
+AMPLITUDE = 3.3
+TSTOP = 24 * PERIOD
+TSTART = 13.5 * PERIOD
+PHASE = 0.3
+CLAMP = 0.1
+VDDC = 1.5
+VOUT = 2.9
+LOAD_CURRENT = 2.9e-3
+PCE = 80.0
+PEAK_CURRENT = 20e-3
+
+# switch shape, in radians after the switch's own terminal falls through 0 V
+FORWARD = (0.15 * np.pi, 0.85 * np.pi)
+LOBE = 0.1 * np.pi
+GATE = (0.05 * np.pi, 0.8 * np.pi)
+RAMP = 0.02 * np.pi
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def time_grid(start, stop, points=400, seed=7):
+    rng = np.random.default_rng(seed)
+    count = int((stop - start) / PERIOD * points * 1.2) + 10
+    steps = PERIOD / points * rng.uniform(0.4, 1.6, count)
+    time = start + np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop - 1e-3 * PERIOD / points], stop)
+
+
+def terminal(difference):
+    return (difference + np.sqrt(difference**2 + CLAMP**2) - CLAMP) / 2
+
+
+def half_sine(phase, first, last):
+    inside = (phase >= first) & (phase <= last)
+    return np.where(inside, np.sin(np.pi * (phase - first) / (last - first)), 0.0)
+
+
+def switch_current(phase, early=0.1, late=0.2, peak=PEAK_CURRENT):
+    first, last = FORWARD
+    return peak * (
+        half_sine(phase, first, last)
+        - early * half_sine(phase, first - LOBE, first)
+        - late * half_sine(phase, last, last + LOBE)
+    )
+
+
+def gate_voltage(phase):
+    on, off = GATE
+    return VDDC * np.clip(np.minimum((phase - on) / RAMP, (off - phase) / RAMP), 0.0, 1.0)
+
+
+def expected_reverse(early, late):
+    first, last = FORWARD
+    return 100 * (early + late) * LOBE / (last - first)
+
+
+def steady_columns(amplitude=AMPLITUDE, split=(1.5, 0.5), reverse_p=(0.1, 0.2),
+                   reverse_n=(0.1, 0.2), tstop=TSTOP):
+    time = time_grid(TSTART, tstop)
+    angle = OMEGA * time + PHASE
+    difference = amplitude * np.sin(angle)
+    v_acp = terminal(difference)
+    v_acn = terminal(-difference)
+
+    # input conductances set for the nominal PCE
+    mean_square = np.mean(terminal(amplitude * np.sin(np.linspace(0, 2 * np.pi, 200001))) ** 2)
+    conductance = VOUT * LOAD_CURRENT / (PCE / 100) / (2 * mean_square)
+    phase_n = np.mod(angle, 2 * np.pi)
+    phase_p = np.mod(angle - np.pi, 2 * np.pi)
+    return {
+        "time": time,
+        "v_acp": v_acp,
+        "v_acn": v_acn,
+        "i_acp": split[0] * conductance * v_acp,
+        "i_acn": split[1] * conductance * v_acn,
+        "i_pgp": switch_current(phase_p, *reverse_p),
+        "i_pgn": switch_current(phase_n, *reverse_n),
+        "v_vout": VOUT + 0.01 * np.sin(2 * angle),
+        "i_load": np.full_like(time, LOAD_CURRENT),
+        "v_vddc": np.full_like(time, VDDC),
+        "i_vddc": np.full_like(time, 0.5e-3),
+        "i_bias": np.full_like(time, 10e-6),
+        "v_ngp": gate_voltage(phase_p),
+        "v_ngn": gate_voltage(phase_n),
+        "v_unused": np.zeros_like(time),
+    }
+
+
+def startup_columns(tau, tstop):
+    time = time_grid(0.0, tstop, points=200)
+    angle = OMEGA * time + PHASE
+    difference = 2.2 * np.sin(angle)
+    return {
+        "time": time,
+        "v_acp": terminal(difference),
+        "v_acn": terminal(-difference),
+        "v_vout": 1.9 * (1 - np.exp(-time / tau)),
+        "v_vddc": np.full_like(time, VDDC),
+        "v_ngp": gate_voltage(np.mod(angle - np.pi, 2 * np.pi)),
+        "v_ngn": gate_voltage(np.mod(angle, 2 * np.pi)),
+    }
+
+
+def write_record(path, columns, order=None):
+    names = list(order or columns)
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, data, fmt="%.12e", header=" ".join(names), comments="")
+    return path
+
+
+def run(capsys, *args):
+    code = measure.main([str(arg) for arg in args])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
+
+
+def run_steady(capsys, path, amplitude=AMPLITUDE, tstop=TSTOP):
+    return run(capsys, "steady", path, "--freq", FREQ, "--amplitude", amplitude, "--tstop", tstop)
+
+
+def expect_failure(capsys, path, words, tstop=TSTOP, amplitude=AMPLITUDE):
+    code, figures, error = run_steady(capsys, path, amplitude=amplitude, tstop=tstop)
+    assert code == 2
+    assert figures == {}
+    assert error.startswith("measure: ")
+    assert len(error.strip().splitlines()) == 1
+    assert words in error
+
+
+# nominal record
+
+def test_nominal_figures(tmp_path, capsys):
+    columns = steady_columns()
+    order = list(columns)[::-1]
+    code, figures, error = run_steady(capsys, write_record(tmp_path / "steady.dat", columns, order))
+    assert code == 0, error
+    assert error == ""
+
+    assert figures["pce_pct"] == pytest.approx(PCE, abs=0.5)
+    assert figures["pout_mw"] == pytest.approx(VOUT * LOAD_CURRENT * 1e3, rel=1e-3)
+    assert figures["amplitude_v"] == pytest.approx(AMPLITUDE, rel=1e-3)
+    assert figures["vcr"] == pytest.approx(VOUT / AMPLITUDE, rel=1e-3)
+    assert figures["vout_v"] == pytest.approx(VOUT, rel=1e-4)
+    assert abs(figures["drift_mv"]) < 0.1
+    assert figures["control_mw"] == pytest.approx(VDDC * 0.5 + VOUT * 0.01, rel=1e-3)
+    assert figures["missed_pulses"] == 0
+
+    assert figures["reverse_pct"] == pytest.approx(expected_reverse(0.1, 0.2), rel=0.01)
+    assert figures["reverse_early_pct"] == pytest.approx(expected_reverse(0.1, 0), rel=0.01)
+    assert figures["reverse_late_pct"] == pytest.approx(expected_reverse(0, 0.2), rel=0.01)
+
+    close = (GATE[0] + RAMP / 2) / OMEGA * 1e9
+    margin = (FORWARD[1] - (GATE[1] - RAMP / 2)) / OMEGA * 1e9
+    width = (FORWARD[1] - FORWARD[0]) * (1 - 2 * np.arcsin(measure.FORWARD_THRESHOLD) / np.pi)
+    assert figures["close_ns"] == pytest.approx(close, abs=0.05)
+    assert figures["off_margin_ns"] == pytest.approx(margin, abs=0.05)
+    assert figures["window_ns"] == pytest.approx(width / OMEGA * 1e9, abs=0.05)
+
+    assert figures["vds_max_v"] == pytest.approx(terminal(AMPLITUDE), rel=1e-3)
+    assert figures["vgd_max_v"] == pytest.approx(AMPLITUDE, rel=1e-3)
+
+
+def test_pce_catches_scale_and_sign(tmp_path, capsys):
+    doubled = steady_columns()
+    doubled["i_load"] = 2 * doubled["i_load"]
+    _, figures, _ = run_steady(capsys, write_record(tmp_path / "doubled.dat", doubled))
+    assert figures["pce_pct"] == pytest.approx(2 * PCE, abs=0.5)
+
+    swapped = steady_columns()
+    swapped["i_acn"] = -swapped["i_acn"]
+    _, figures, _ = run_steady(capsys, write_record(tmp_path / "swapped.dat", swapped))
+    assert figures["pce_pct"] == pytest.approx(2 * PCE, abs=0.5)
+
+    reversed_load = steady_columns()
+    reversed_load["i_load"] = -reversed_load["i_load"]
+    _, figures, _ = run_steady(capsys, write_record(tmp_path / "load.dat", reversed_load))
+    assert figures["pce_pct"] == pytest.approx(-PCE, abs=0.5)
+
+
+# reverse charge
+
+def test_reverse_follows_sign_of_current(tmp_path, capsys):
+    _, nominal, _ = run_steady(capsys, write_record(tmp_path / "nominal.dat", steady_columns()))
+
+    more = steady_columns(reverse_n=(0.1, 0.4))
+    _, larger, _ = run_steady(capsys, write_record(tmp_path / "more.dat", more))
+    assert larger["reverse_pct"] > nominal["reverse_pct"]
+    assert larger["reverse_pct"] == pytest.approx(expected_reverse(0.1, 0.4), rel=0.01)
+
+    flipped = steady_columns()
+    flipped["i_pgn"] = -flipped["i_pgn"]
+    _, figures, _ = run_steady(capsys, write_record(tmp_path / "flipped.dat", flipped))
+    assert figures["reverse_pct"] > 100 * nominal["reverse_pct"]
+
+
+def test_worst_switch_in_either_order(tmp_path, capsys):
+    worse, better = (0.1, 0.2), (0.05, 0.05)
+    p_worse = steady_columns(reverse_p=worse, reverse_n=better)
+    n_worse = steady_columns(reverse_p=better, reverse_n=worse)
+    _, first, _ = run_steady(capsys, write_record(tmp_path / "p.dat", p_worse))
+    _, second, _ = run_steady(capsys, write_record(tmp_path / "n.dat", n_worse))
+    for name in ("reverse_pct", "reverse_early_pct", "reverse_late_pct"):
+        assert first[name] == pytest.approx(second[name], rel=1e-3)
+    assert first["reverse_pct"] == pytest.approx(expected_reverse(*worse), rel=0.01)
+
+
+def test_dead_switch(tmp_path, capsys):
+    columns = steady_columns()
+    columns["i_pgp"] = np.zeros_like(columns["time"])
+    columns["v_ngp"] = np.zeros_like(columns["time"])
+    code, figures, error = run_steady(capsys, write_record(tmp_path / "dead.dat", columns))
+    assert code == 0
+    assert figures["reverse_pct"] == 100
+    assert figures["missed_pulses"] == 10
+    assert "reverse_early_pct" not in figures
+    assert "switch P" in error
+
+
+def test_extra_gate_pulse_counts(tmp_path, capsys):
+    columns = steady_columns()
+    time = columns["time"]
+    glitch = (time > TSTOP - 2.3 * PERIOD) & (time < TSTOP - 2.3 * PERIOD + 1e-9)
+    columns["v_ngn"] = np.where(glitch, VDDC, columns["v_ngn"])
+    _, figures, _ = run_steady(capsys, write_record(tmp_path / "glitch.dat", columns))
+    assert figures["missed_pulses"] == 1
+
+
+# bad records
+
+def test_truncated_record_fails(tmp_path, capsys):
+    path = write_record(tmp_path / "short.dat", steady_columns(tstop=TSTOP - PERIOD))
+    expect_failure(capsys, path, "truncated")
+
+
+def test_late_start_fails(tmp_path, capsys):
+    columns = steady_columns()
+    keep = columns["time"] > TSTOP - 9 * PERIOD
+    late = {name: values[keep] for name, values in columns.items()}
+    expect_failure(capsys, write_record(tmp_path / "late.dat", late), "less than 10 cycles")
+
+
+def test_non_numeric_field_fails(tmp_path, capsys):
+    path = write_record(tmp_path / "text.dat", steady_columns())
+    lines = path.read_text().splitlines()
+    fields = lines[100].split()
+    fields[3] = "1.2.3"
+    lines[100] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    expect_failure(capsys, path, "line 101")
+
+
+def test_short_row_fails(tmp_path, capsys):
+    path = write_record(tmp_path / "row.dat", steady_columns())
+    lines = path.read_text().splitlines()
+    lines[200] = " ".join(lines[200].split()[:-2])
+    path.write_text("\n".join(lines) + "\n")
+    expect_failure(capsys, path, "line 201")
+
+
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_non_finite_field_fails(tmp_path, capsys, value):
+    columns = steady_columns()
+    columns["i_load"][300] = float(value)
+    expect_failure(capsys, write_record(tmp_path / "finite.dat", columns), "i_load")
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    columns = steady_columns()
+    del columns["i_bias"]
+    expect_failure(capsys, write_record(tmp_path / "column.dat", columns), "i_bias")
+
+
+def test_time_not_increasing_fails(tmp_path, capsys):
+    columns = steady_columns()
+    columns["time"][500] = columns["time"][499]
+    expect_failure(capsys, write_record(tmp_path / "time.dat", columns), "does not increase")
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    expect_failure(capsys, tmp_path / "absent.dat", "cannot read")
+
+
+def test_off_amplitude_fails(tmp_path, capsys):
+    columns = steady_columns(amplitude=1.02 * AMPLITUDE)
+    expect_failure(capsys, write_record(tmp_path / "amplitude.dat", columns), "amplitude")
+
+
+def test_drifting_output_fails(tmp_path, capsys):
+    columns = steady_columns()
+    ramp = np.clip((columns["time"] - (TSTOP - 10 * PERIOD)) / (10 * PERIOD), 0, 1)
+    columns["v_vout"] = columns["v_vout"] * (1 + 0.01 * ramp)
+    expect_failure(capsys, write_record(tmp_path / "drift.dat", columns), "drifts")
+
+
+def test_swapped_input_sign_fails(tmp_path, capsys):
+    columns = steady_columns(split=(1.0, 1.0))
+    columns["i_acp"] = -columns["i_acp"]
+    columns["i_acn"] = -columns["i_acn"]
+    expect_failure(capsys, write_record(tmp_path / "input.dat", columns), "input power")
+
+
+# start-up
+
+def test_startup_t90(tmp_path, capsys):
+    tau = 1.5e-6
+    path = write_record(tmp_path / "startup.dat", startup_columns(tau, 15e-6))
+    code, figures, error = run(capsys, "startup", path, "--freq", FREQ, "--tstop", 15e-6)
+    assert code == 0, error
+    assert figures["t90_us"] == pytest.approx(tau * np.log(10) * 1e6, rel=0.01)
+    assert figures["vfinal_v"] == pytest.approx(1.9, rel=1e-3)
+    assert figures["amplitude_v"] == pytest.approx(2.2, rel=1e-3)
+    assert figures["missed_pulses"] == 0
+
+
+def test_startup_unsettled_fails(tmp_path, capsys):
+    path = write_record(tmp_path / "slow.dat", startup_columns(5e-6, 15e-6))
+    code, figures, error = run(capsys, "startup", path, "--freq", FREQ, "--tstop", 15e-6)
+    assert code == 2
+    assert figures == {}
+    assert error.startswith("measure: ") and "not settled" in error
+
+
+# command line
+
+def test_command_line(tmp_path):
+    path = write_record(tmp_path / "steady.dat", steady_columns())
+    command = [sys.executable, "-m", "cumulus.measure", "steady", str(path),
+               "--freq", "13.56e6", "--amplitude", "3.3", "--tstop", repr(TSTOP)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "pce_pct = " in result.stdout
+
+    result = subprocess.run(command[:-2], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.startswith("measure: ")
