@@ -46,7 +46,7 @@ set wr_vecnames
 
 * 15 us from rest, about 200 cycles
 save v(acp) v(acn) v(vout) v(vddc) v(xdut.xchp.ng) v(xdut.xchn.ng)
-tran 0.2n 15u 0 0.2n uic
+tran 0.5n 15u 0 0.5n uic
 let v_acp = v(acp)
 let v_acn = v(acn)
 let v_vout = v(vout)

@@ -350,3 +350,20 @@ def test_command_line(tmp_path):
     assert result.returncode == 2
     assert result.stdout == ""
     assert result.stderr.startswith("measure: ")
+
+
+# fixed records in tests/cases
+
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.mark.parametrize("name", ["startup_truncated.dat", "startup_garbled.dat"])
+def test_fixed_bad_startup_records_fail(name):
+    result = subprocess.run(
+        [sys.executable, "-m", "cumulus.measure", "startup", str(CASES / name),
+         "--freq", "13.56e6", "--tstop", "15e-6"],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.startswith("measure: ")
