@@ -5,8 +5,7 @@ NETLIST_DIR := build/xschem
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+CONFIGS := signoff/cumulus.toml $(filter-out signoff/cumulus.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 # post-processing scripts of the benches call python3 from the environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -32,8 +31,9 @@ $(PYTHON):
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and the target fails if any of them failed
 signoff: netlist $(PYTHON)
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 test: netlist pytest signoff
 

@@ -43,3 +43,49 @@ comparison node follows the terminal down. The DC trip point is now 0.175 V at
 the passive level. The cost is that the first stage's PMOS gate sees VDDC plus
 the terminal's undershoot, about 3.2 V at the top of the amplitude range while
 the switch conducts.
+
+On-time too short for VCR 0.88
+------------------------------
+
+The first delay cell gave 6.7 ns at 3'b100 (the planned 6 to 7.5 ns), and the
+gate fell 7.6 ns after it rose. At 3.3 V and 1 kohm the switch then opened with
+about 17 mA still flowing, which the tank capacitor took over. The typical
+steady run gave VCR 0.879 against the 0.88 limit and PCE 84.9%. The conduction
+window at that point is close to 10.5 ns when the switch is left on long enough
+(10.35 ns in the earlier run with a longer pulse), so the planned on-time was
+set from a window estimate that was too short. The code capacitors were
+enlarged from 3.35 um to 3.7 um squares (about 1 ns a unit), which moves the
+gate fall to about 8.5 ns at 3'b100. The typical run then gave VCR 0.891 and
+PCE 86.2% at 3.3 V and 1 kohm, and reverse charge of 0.71% at 2.2 V and
+2 kohm.
+
+Note that once the switch opens with current still flowing, the current at
+PGND drops to zero within the gate fall, so off_margin_ns reads about 0.4 ns
+and does not show how far the natural current zero lies beyond the gate fall.
+
+Correction passes against a wrong start
+---------------------------------------
+
+The steady bench was run at typical, 3.3 V and 1 kohm, with its first EMF set
+0.7 and 1.3 times the loaded-tank estimate (decks in the run folder of that
+session, outside CI). From 0.274 V the passes went to 0.397, 0.416 and 0.413 V
+and the record's amplitude was 3.316 V with 7.7 mV of drift. From 0.509 V they
+went to 0.432, 0.400 and 0.407 V, with 3.296 V and -2.5 mV. Both are inside the
+1% amplitude and 0.5% drift acceptance of the measurement.
+
+Before that check, the measured pass started VOUT from the last pass's mean,
+and the output then rose by 11 to 12 mV over the ten measured cycles at 3.3 V
+(0.4% against the 0.5% acceptance). The passes run with a quarter of the load
+capacitor and four times its ripple, so their mean sits below the mean under
+4.7 nF. The precharge is now the pass's peak output less a quarter of the
+distance from peak to mean.
+
+Start-up with the pulse latches set
+-----------------------------------
+
+One start-up run at typical, 2.2 V and 2 kohm, began with both pulse latches
+forced set and VOUT at 0.9 V. The switch gates rose to 0.56 V for about 5 ns,
+until bias-good (still low) reset both latches, and then stayed below 10 mV
+while VOUT charged passively. The control took over near 1.2 V. The run ended
+at 2.040 V with no missed pulse in the last ten cycles, 5.24 us to 90% from the
+0.9 V start. This was run once, outside CI, at typical only.
