@@ -89,3 +89,36 @@ until bias-good (still low) reset both latches, and then stayed below 10 mV
 while VOUT charged passively. The control took over near 1.2 V. The run ended
 at 2.040 V with no missed pulse in the last ten cycles, 5.24 us to 90% from the
 0.9 V start. This was run once, outside CI, at typical only.
+
+Start-up stalls at slow_cold (open)
+-----------------------------------
+
+The start-up run at slow_cold (ss, -20 C), 2.2 V and 2 kohm ends at 1.299 V
+with 21 missed or extra pulses in its last ten cycles, so the rows
+startup_final and startup_function fail there. Its t90 of 4.06 us is measured
+against that stalled output, which is the false pass that the second review
+described and that the two rows were added to catch. A 0.6 us run at slow_cold
+with VOUT held near 1.3 V shows why. The control does fire at that supply, but
+the comparator, latch and driver are slow at 1.3 V and the pulse ends while the
+switch still carries current. The tank capacitor then lifts the terminal to
+about 0.8 V, above the re-arm threshold (about half of VDDC), the arm latch is
+set again, and the switch fires a second time in the same half cycle. The
+output falls towards the passive level instead of rising. The steady runs at
+slow_cold start precharged near 2 V and are not affected.
+
+A fix is not built yet. The re-arm threshold should sit close to VDDC (the
+idle terminal is clamped at VOUT by the PMOS pair), or re-arm should also wait
+for the other switch's pulse, so that a bounce after an early opening cannot
+arm the comparator again.
+
+VCR at fast_hot (open)
+----------------------
+
+At fast_hot (ff, 85 C), 3.3 V and 1 kohm the steady run gives VCR 0.873 against
+the 0.88 limit. The on-time at 3'b100 is about 11% shorter at ff and 85 C than at
+typical, and the conduction window (7.3 ns of switch current) shows the switch
+opening well before the current zero, so the rest of the half cycle runs through
+the tank capacitor. A longer default on-time would cost reverse charge at
+slow_cold, 2.2 V, where the late part is already 2.7% of the forward charge. An
+on-time that tracks the conduction window, or a smaller spread of the delay
+cell over process and temperature, is needed; neither is built yet.

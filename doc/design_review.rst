@@ -30,7 +30,7 @@ First review
        delay cell is starved from the bias mirror alone and senses its ramp
        with an NMOS threshold. The gate must fall between the current peak
        plus 0.5 ns and the current zero minus 1 ns.
-     - steady at both points: window_ns, off_margin_ns, reverse_pct. STATUS_1
+     - steady at both points: window_ns, off_margin_ns, reverse_pct. Measured at typical: window 8.5 ns at 3.3 V and 9.0 ns at 2.2 V (switch current), reverse charge at most 3.2% (slow_cold, 2.2 V, 2.7% of it late). The on-time at 3'b100 was lengthened to about 8.5 ns gate-to-gate; see the design notes.
    * - 2
      - The falling terminal slews at the full differential rate (about
        0.12 V/ns at 3.3 V), so an offset of 0.15 to 0.25 V buys only 1.2 to
@@ -38,7 +38,7 @@ First review
      - costs PCE and VCR margin
      - The offset is budgeted as a time lead at each amplitude, and the
        trip-to-gate delay over VDDC from 1.9 to 3.0 V.
-     - steady: close_ns. STATUS_2
+     - steady: close_ns. close_ns from -0.28 to +0.12 ns over the corners and both points.
    * - 3
      - Closing early discharges the output through both devices (about
        S dt^2 / 2R, 3 to 4.5% of the forward charge for 1 ns early), and no
@@ -47,7 +47,7 @@ First review
      - One-sided target: close 0 to 1 ns after the crossing at fast_hot,
        3.3 V, later elsewhere. reverse_pct is split into an early and a late
        part.
-     - steady: reverse_early_pct, reverse_late_pct, close_ns. STATUS_3
+     - steady: reverse_early_pct, reverse_late_pct, close_ns. close_ns is at most 0.28 ns early (typical, 2.2 V), and the early part of reverse_pct is at most 0.76%.
    * - 4
      - With 5 and 6 ohm switches the output at 3.3 V and 1 kohm reaches 3.04
        to 3.13 V, above the 3.0 V output limit, and the old vmax figure read the
@@ -55,7 +55,7 @@ First review
      - breaks the output range
      - The NMOS plus PMOS path is sized for about 21 ohm. vout_max is a locked
        row. vds_max_v and vgd_max_v are printed.
-     - steady at 3.3 V: vout_v (row vout_max), vds_max_v, vgd_max_v. STATUS_4
+     - steady at 3.3 V: vout_v (row vout_max), vds_max_v, vgd_max_v. vout_max met, at most 2.965 V (slow_cold). vgd_max_v reaches 3.31 V and vds_max_v 3.18 V, above the model card's 3.0 V, as the plan expected.
    * - 5
      - One EMF correction after 15 cycles does not converge, because the output
        settles over 20 to 40 cycles. Rows were judged at the wrong amplitude.
@@ -65,7 +65,7 @@ First review
        the load capacitor. The measurement fails a record whose amplitude is
        more than 1% off or whose output drifts by more than 0.5%.
      - pytest (test_off_amplitude_fails, test_drifting_output_fails), steady
-       started 0.7 and 1.3 times off. STATUS_5
+       started 0.7 and 1.3 times off. Both pytest cases pass. Started 0.7 and 1.3 times off at typical, 3.3 V, the record's amplitude came out 3.316 V and 3.296 V, with 7.7 and -2.5 mV of drift (design notes).
    * - 6
      - A latch that powers up set holds a switch on while the bias is off, and
        VOUT settles below what the bias needs.
@@ -73,7 +73,7 @@ First review
      - Bias-good from a mirrored copy of IBIAS holds every latch reset and so
        every driver low. The latch is reset-dominant.
      - start-up run with the pulse latch forced set and VOUT from 0.9 V.
-       STATUS_6
+       Run once at typical, outside CI: the gates rose to 0.56 V for 5 ns and bias-good then held them low; the run ended at 2.04 V with no missed pulse. Not yet run at the other corners.
    * - 7
      - A channel that never fires passes every 2.2 V row, because the other
        side alone gives VCR 0.87 to 0.93 and the dead switch's reverse charge is
@@ -82,7 +82,7 @@ First review
      - Locked row function_2v2. A switch with almost no forward charge is
        reported as 100% reverse charge with its missed pulses.
      - row function_2v2; pytest test_dead_switch; the planted fault
-       ``tests/faults/dead_channel.patch``. STATUS_7
+       ``tests/faults/dead_channel.patch``. function_2v2 met at every corner; the dead-switch test passes; the planted fault is caught by function_typical.
    * - 8
      - A start-up run with its own steady pass costs about 5.5 steady runs and
        queued behind the steady rows, so CI would take about 43 minutes on 8
@@ -90,7 +90,7 @@ First review
      - misses the 30-minute aim
      - Start-up is one 15 us run that takes its final value from its own last
        ten cycles. Limits are by cycle count. Long rows are listed first.
-     - CI time on 8 cores. STATUS_8
+     - CI time on 8 cores. Not met: the whole CI run took about 58 minutes on 8 cores (cumulus.toml 49 minutes, of which 44 in its benches; crossings.toml 8 minutes), within the 120-minute limit but over the 30-minute aim. Steady runs take about 6 minutes each alone and 10 to 13 under full load; the bench limits are 30 minutes for steady and 40 for startup.
 
 Second review
 -------------
@@ -115,7 +115,7 @@ Second review
        the project's own hold them: startup_final (at least 1.76 V, the
        output that VCR 0.80 implies) and startup_function (no missed pulse in
        the last ten cycles).
-     - rows startup_final, startup_function. STATUS_9
+     - rows startup_final, startup_function. The case held. The first comparator did not work below about 1.6 V VDDC; it now fires from 1.3 V. At slow_cold the run still stalls at 1.299 V with 21 missed or extra pulses, now caused by re-arming after an early opening, and both rows are pending.
    * - 10
      - One fixed path resistance cannot hold VCR 0.88 at slow_hot and VOUT
        3.0 V at fast_cold: the spread of the path resistance is about 2:1.
@@ -123,7 +123,7 @@ Second review
      - Not built yet: size the path for slow_hot and add an output limiter that
        shortens the on-time near 3.0 V. The crossing corners slow_hot and
        fast_cold are run by ``signoff/crossings.toml``.
-     - signoff/crossings.toml rows. STATUS_10
+     - signoff/crossings.toml rows. Measured at typical: window 8.5 ns at 3.3 V and 9.0 ns at 2.2 V (switch current), reverse charge at most 3.2% (slow_cold, 2.2 V, 2.7% of it late). The on-time at 3'b100 was lengthened to about 8.5 ns gate-to-gate; see the design notes.0
    * - 11
      - The extracted-channel rows would run with ideal wires between the
        channel's cells if the layout keys went to the leaf cells, while the
@@ -132,7 +132,7 @@ Second review
      - The channel is to be drawn as one layout, and the layout key goes to
        channel, not to its leaf cells. Until then the channel's long wires carry
        estimated cparasitic loads in ``spice/channel.sp``.
-     - listed in signoff/pending (channel_layout). STATUS_11
+     - listed in signoff/pending (channel_layout). Measured at typical: window 8.5 ns at 3.3 V and 9.0 ns at 2.2 V (switch current), reverse charge at most 3.2% (slow_cold, 2.2 V, 2.7% of it late). The on-time at 3'b100 was lengthened to about 8.5 ns gate-to-gate; see the design notes.1
    * - 12
      - One latch cannot hold both the pulse and the re-arm state, and no cell
        senses re-arm, so the switch either fires twice or never.
@@ -141,11 +141,11 @@ Second review
        enable and gates the pulse latch's set input. The cell rearm_sense sets
        it when the terminal is back above about 1 V, and the delay output resets
        it.
-     - rows function, function_2v2. STATUS_12
+     - rows function, function_2v2. Measured at typical: window 8.5 ns at 3.3 V and 9.0 ns at 2.2 V (switch current), reverse charge at most 3.2% (slow_cold, 2.2 V, 2.7% of it late). The on-time at 3'b100 was lengthened to about 8.5 ns gate-to-gate; see the design notes.2
    * - 13
      - Mismatch is judged only at 3.3 V, where an offset error moves closing by
        the least. At 2.2 V the same 28 mV moves it three times as far.
      - sample above 8% passes
      - A second mismatch row of the project's own, reverse_mismatch_2v2, with
        the same 8% limit and 16 samples at 2.2 V and 2 kohm.
-     - row reverse_mismatch_2v2. STATUS_13
+     - row reverse_mismatch_2v2. Measured at typical: window 8.5 ns at 3.3 V and 9.0 ns at 2.2 V (switch current), reverse charge at most 3.2% (slow_cold, 2.2 V, 2.7% of it late). The on-time at 3'b100 was lengthened to about 8.5 ns gate-to-gate; see the design notes.3

@@ -28,7 +28,30 @@ In each half cycle one terminal is pulled low. Its comparator trips at the built
 
 ## Results
 
-RESULTS_TABLE
+Every figure here comes from the schematic (transistors with the kit's junction areas and estimated wire loads, no layout yet), from one `signoff run signoff/cumulus.toml` of this design, and for the crossings from `signoff run signoff/crossings.toml`. Worst means the worst value over the corners typical (tt, 25 C), slow_cold (ss, -20 C) and fast_hot (ff, 85 C), or over the 16 mismatch samples at typical.
+
+| Row | Limit | Worst | At | Typical | Status |
+|---|---|---|---|---|---|
+| PCE, 3.3 V peak, 1 kohm | at least 75% | 84.1% | fast_hot | 86.3% | met |
+| VCR, 3.3 V peak, 1 kohm | at least 0.88 | 0.873 | fast_hot | 0.893 | missed, pending |
+| VCR, 2.2 V peak, 2 kohm | at least 0.80 | 0.908 | fast_hot | 0.919 | met |
+| Reverse charge, 3.3 V peak, 1 kohm | at most 5% | 0.25% | typical | 0.25% | met |
+| Reverse charge, 2.2 V peak, 2 kohm | at most 5% | 3.2% | slow_cold | 0.76% | met |
+| Reverse charge, worst of 16 mismatch samples, 3.3 V | at most 8% | 0.60% | sample 7 | | met |
+| Reverse charge, worst of 16 mismatch samples, 2.2 V | at most 8% | 1.89% | sample 7 | | met |
+| Output voltage, 3.3 V peak, 1 kohm | at most 3.0 V | 2.965 V | slow_cold | 2.956 V | met |
+| Control power, 3.3 V peak, 1 kohm | at most 1.4 mW | | | 0.466 mW | met |
+| Start-up to 90%, 2.2 V peak, 2 kohm | at most 10 us | 7.12 us | typical | 7.12 us | met, but see below |
+| Final output of the start-up run | at least 1.76 V | 1.299 V | slow_cold | 2.033 V | missed, pending |
+| Missed pulses, steady runs | 0 | 0 | | 0 | met |
+| Missed pulses, end of the start-up run | 0 | 21 | slow_cold | 0 | missed, pending |
+| PCE stretch, typical | at least 82% | | | 86.3% | met |
+| VCR stretch, 2.2 V peak | at least 0.85 | 0.908 | fast_hot | 0.919 | met |
+| VCR at the crossings, 3.3 V peak | at least 0.88 | 0.860 | slow_hot | | missed, pending |
+| Output voltage at the crossings, 3.3 V peak | at most 3.0 V | 3.025 V | fast_cold | | missed, pending |
+| Model PCE against the transistors | at most 3 points | | | | not built, pending |
+
+At slow_cold the start-up run stalls near the passive output (1.3 V), so its t90 of 4.06 us is measured against that stalled value. The rows on the final output and on missed pulses catch it, and the design notes give the cause. The PMOS pair's gate-drain voltage reaches the whole differential amplitude (3.31 V at 3.3 V peak), and the open switch's drain reaches 3.18 V at slow_cold, both above the 3.0 V that the model card gives for sg13_hv. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
 
 ## Ports
 
