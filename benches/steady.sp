@@ -69,9 +69,10 @@ let i_tank = 0
 
 * Secant passes on the EMF, each continuing from the last tank state, with a
 * plain proportional step where the passes are too short to give a sane slope.
-* They
-* run with a quarter of the load capacitor, because with 4.7 nF the output
-* settles in 20 to 40 cycles; the mean output does not depend on it.
+* They run with a quarter of the load capacitor, because with 4.7 nF the output
+* settles in 20 to 40 cycles. The ripple is then four times larger, so the
+* output's mean under 4.7 nF is taken as its peak less a quarter of the
+* distance from peak to mean.
 alterparam cload = 1.175n
 let cycles = vector(3)
 let cycles[0] = 16
