@@ -34,7 +34,7 @@ T {wide, its drop would follow vddc} 110 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 320 0 0 {name=C1 model=cap_cmim w=3.7u l=3.7u m=2 spiceprefix=X}
 C {lab_pin.sym} 0 290 0 1 {name=l20 lab=ramp}
 C {lab_pin.sym} 0 350 0 1 {name=l21 lab=gnd}
-T {fixed part, 2 units of 3.7u: about 1 ns a unit, so 3b100 opens the switch 1 to 1.5 ns before the current zero} 110 300 0 0 0.2 0.2 {}
+T {fixed part, 2 units; 3.7u squares give about 1 ns a unit, so 3b100 holds the switch on about 8.5 ns at typical} 110 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 450 0 1 {name=l22 lab=ramp}
 C {lab_pin.sym} 0 510 0 1 {name=l23 lab=gnd}
