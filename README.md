@@ -51,7 +51,7 @@ Every figure here comes from the schematic (transistors with the kit's junction 
 | Output voltage at the crossings, 3.3 V peak | at most 3.0 V | 3.025 V | fast_cold | | missed, pending |
 | Model PCE against the transistors | at most 3 points | | | | not built, pending |
 
-At slow_cold the start-up run stalls near the passive output (1.3 V), so its t90 of 4.06 us is measured against that stalled value. The rows on the final output and on missed pulses catch it, and the design notes give the cause. The PMOS pair's gate-drain voltage reaches the whole differential amplitude (3.31 V at 3.3 V peak), and the open switch's drain reaches 3.18 V at slow_cold, both above the 3.0 V that the model card gives for sg13_hv. Two control devices also exceed it by a little while a switch conducts at 3.3 V peak, when its terminal undershoots to about -0.3 V: the first-stage PMOS gate of cg_comparator and the pass device of rearm_sense (gate at VDDC) each see about 3.2 to 3.3 V. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
+At slow_cold the start-up run stalls near the passive output (1.3 V), so its t90 of 4.06 us is measured against that stalled value. The rows on the final output and on missed pulses catch it, and the design notes give the cause. The PMOS pair's gate-drain voltage reaches the whole differential amplitude (3.31 V at 3.3 V peak), and the open switch's drain reaches 3.18 V at slow_cold, both above the 3.0 V that the model card gives for sg13_hv. Two control devices also exceed it by a little while a switch conducts at 3.3 V peak, when its terminal undershoots to about -0.3 V: the first-stage PMOS gate of cg_comparator and the pass device of rearm_sense (gate at VDDC) each see about 3.2 to 3.3 V, which is VDDC plus that undershoot as read off the steady runs' waveforms; no figure of the bench measures it yet. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
 
 ## Ports
 
