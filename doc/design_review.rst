@@ -90,7 +90,7 @@ First review
      - misses the 30-minute aim
      - Start-up is one 15 us run that takes its final value from its own last
        ten cycles. Limits are by cycle count. Long rows are listed first.
-     - CI time on 8 cores. Not met: the whole CI run took about 58 minutes on 8 cores (cumulus.toml 49 minutes, of which 44 in its benches; crossings.toml 8 minutes), within the 120-minute limit but over the 30-minute aim. Steady runs take about 6 minutes each alone and 10 to 13 under full load; the bench limits are 30 minutes for steady and 40 for startup.
+     - CI time on 8 cores. Not met: a whole .ci/run on a fresh clone took 50 minutes on 8 cores (cumulus.toml 44 minutes, of which 40 in its benches and 4 in the planted fault; crossings.toml 5 minutes), within the 120-minute limit but over the 30-minute aim. Steady runs take about 6 minutes each alone and 10 to 13 under full load; the bench limits are 30 minutes for steady and 40 for startup.
 
 Second review
 -------------
