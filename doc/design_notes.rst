@@ -1,9 +1,12 @@
 Design notes
 ============
 
-Each entry is a design failure met on the way, with its cause and the fix. The
-runs named here are ``signoff sim`` runs of ``signoff/cumulus.toml`` on the
-schematic (transistors with estimated wire loads) unless stated.
+Each entry is a design failure met on the way, with its cause and the fix, or
+the reason it is still open. Every figure here is from the schematic
+(transistors with estimated wire loads). Figures given at a corner other than
+typical come from the whole ``signoff run signoff/cumulus.toml`` of CI; the
+others from ``signoff sim`` of the steady bench at typical, or from decks run
+once outside CI where stated.
 
 Steady bench stopped at the first time step
 -------------------------------------------
