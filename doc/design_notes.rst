@@ -56,8 +56,8 @@ about 17 mA still flowing, which the tank capacitor took over. The typical
 steady run gave VCR 0.879 against the 0.88 limit and PCE 84.9%. The conduction
 window at that point is close to 10.5 ns when the switch is left on long enough
 (10.35 ns in the earlier run with a longer pulse), so the planned on-time was
-set from a window estimate that was too short. The code capacitors were
-enlarged from 3.35 um to 3.7 um squares (about 1 ns a unit), which moves the
+set from a window estimate that was too short. The ramp capacitors, fixed
+and coded, were enlarged from 3.35 um to 3.7 um squares (about 1 ns a unit), which moves the
 gate fall to about 8.5 ns at 3'b100. The typical run then gave VCR 0.891 and
 PCE 86.2% at 3.3 V and 1 kohm, and reverse charge of 0.71% at 2.2 V and
 2 kohm.
@@ -70,8 +70,8 @@ Correction passes against a wrong start
 ---------------------------------------
 
 The steady bench was run at typical, 3.3 V and 1 kohm, with its first EMF set
-0.7 and 1.3 times the loaded-tank estimate (decks in the run folder of that
-session, outside CI). From 0.274 V the passes went to 0.397, 0.416 and 0.413 V
+0.7 and 1.3 times the loaded-tank estimate, from copies of the deck run once
+outside CI and not kept in the repository. From 0.274 V the passes went to 0.397, 0.416 and 0.413 V
 and the record's amplitude was 3.316 V with 7.7 mV of drift. From 0.509 V they
 went to 0.432, 0.400 and 0.407 V, with 3.296 V and -2.5 mV. Both are inside the
 1% amplitude and 0.5% drift acceptance of the measurement.
@@ -89,7 +89,7 @@ Start-up with the pulse latches set
 One start-up run at typical, 2.2 V and 2 kohm, began with both pulse latches
 forced set and VOUT at 0.9 V. The switch gates rose to 0.56 V for about 5 ns,
 until bias-good (still low) reset both latches, and then stayed below 10 mV
-while VOUT charged passively. The control took over near 1.2 V. The run ended
+while VOUT charged passively. The run ended
 at 2.040 V with no missed pulse in the last ten cycles, 5.24 us to 90% from the
 0.9 V start. This was run once, outside CI, at typical only.
 
@@ -101,7 +101,7 @@ with 21 missed or extra pulses in its last ten cycles, so the rows
 startup_final and startup_function fail there. Its t90 of 4.06 us is measured
 against that stalled output, which is the false pass that the second review
 described and that the two rows were added to catch. A 0.6 us run at slow_cold
-with VOUT held near 1.3 V shows why. The control does fire at that supply, but
+with VOUT started at 1.3 V shows why. The control does fire at that supply, but
 the comparator, latch and driver are slow at 1.3 V and the pulse ends while the
 switch still carries current. The tank capacitor then lifts the terminal to
 about 0.8 V, above the re-arm threshold (about half of VDDC), the arm latch is

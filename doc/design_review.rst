@@ -30,7 +30,7 @@ First review
        delay cell is starved from the bias mirror alone and senses its ramp
        with an NMOS threshold. The gate must fall between the current peak
        plus 0.5 ns and the current zero minus 1 ns.
-     - steady at both points: window_ns, off_margin_ns, reverse_pct. Measured at typical: window 8.5 ns at 3.3 V and 9.0 ns at 2.2 V (switch current), reverse charge at most 3.2% (slow_cold, 2.2 V, 2.7% of it late). The on-time at 3'b100 was lengthened to about 8.5 ns gate-to-gate; see the design notes.
+     - steady at both points: window_ns, off_margin_ns, reverse_pct. Window 8.5 ns at 3.3 V and 9.0 ns at 2.2 V at typical (switch current); reverse charge at most 3.2% over the corners (slow_cold, 2.2 V, 2.7% of it late). The on-time at 3'b100 was lengthened to about 8.5 ns of gate pulse; see the design notes.
    * - 2
      - The falling terminal slews at the full differential rate (about
        0.12 V/ns at 3.3 V), so an offset of 0.15 to 0.25 V buys only 1.2 to
@@ -123,7 +123,7 @@ Second review
      - Not built yet: size the path for slow_hot and add an output limiter that
        shortens the on-time near 3.0 V. The crossing corners slow_hot and
        fast_cold are run by ``signoff/crossings.toml``.
-     - signoff/crossings.toml rows. Measured at typical: window 8.5 ns at 3.3 V and 9.0 ns at 2.2 V (switch current), reverse charge at most 3.2% (slow_cold, 2.2 V, 2.7% of it late). The on-time at 3'b100 was lengthened to about 8.5 ns gate-to-gate; see the design notes.0
+     - signoff/crossings.toml rows. The case held: VCR 0.860 at slow_hot and VOUT 3.025 V at fast_cold. Both rows are pending, with the limiter.
    * - 11
      - The extracted-channel rows would run with ideal wires between the
        channel's cells if the layout keys went to the leaf cells, while the
@@ -132,7 +132,7 @@ Second review
      - The channel is to be drawn as one layout, and the layout key goes to
        channel, not to its leaf cells. Until then the channel's long wires carry
        estimated cparasitic loads in ``spice/channel.sp``.
-     - listed in signoff/pending (channel_layout). Measured at typical: window 8.5 ns at 3.3 V and 9.0 ns at 2.2 V (switch current), reverse charge at most 3.2% (slow_cold, 2.2 V, 2.7% of it late). The on-time at 3'b100 was lengthened to about 8.5 ns gate-to-gate; see the design notes.1
+     - listed in signoff/pending (channel_layout). Not built yet; listed.
    * - 12
      - One latch cannot hold both the pulse and the re-arm state, and no cell
        senses re-arm, so the switch either fires twice or never.
@@ -141,11 +141,11 @@ Second review
        enable and gates the pulse latch's set input. The cell rearm_sense sets
        it when the terminal is back above about 1 V, and the delay output resets
        it.
-     - rows function, function_2v2. Measured at typical: window 8.5 ns at 3.3 V and 9.0 ns at 2.2 V (switch current), reverse charge at most 3.2% (slow_cold, 2.2 V, 2.7% of it late). The on-time at 3'b100 was lengthened to about 8.5 ns gate-to-gate; see the design notes.2
+     - rows function, function_2v2. Built as described; function, function_2v2 and function_typical met at every corner.
    * - 13
      - Mismatch is judged only at 3.3 V, where an offset error moves closing by
        the least. At 2.2 V the same 28 mV moves it three times as far.
      - sample above 8% passes
      - A second mismatch row of the project's own, reverse_mismatch_2v2, with
        the same 8% limit and 16 samples at 2.2 V and 2 kohm.
-     - row reverse_mismatch_2v2. Measured at typical: window 8.5 ns at 3.3 V and 9.0 ns at 2.2 V (switch current), reverse charge at most 3.2% (slow_cold, 2.2 V, 2.7% of it late). The on-time at 3'b100 was lengthened to about 8.5 ns gate-to-gate; see the design notes.3
+     - row reverse_mismatch_2v2. Met: worst sample 1.89% (3.3 V row: 0.60%).

@@ -338,18 +338,25 @@ def test_startup_unsettled_fails(tmp_path, capsys):
 
 # command line
 
-def test_command_line(tmp_path):
-    path = write_record(tmp_path / "steady.dat", steady_columns())
-    command = [sys.executable, "-m", "cumulus.measure", "steady", str(path),
-               "--freq", "13.56e6", "--amplitude", "3.3", "--tstop", repr(TSTOP)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    assert "pce_pct = " in result.stdout
+def run_command(*arguments):
+    return subprocess.run([sys.executable, "-m", "cumulus.measure", *arguments],
+                          cwd=ROOT, capture_output=True, text=True)
 
-    result = subprocess.run(command[:-2], cwd=ROOT, capture_output=True, text=True)
+
+def assert_refused(result):
     assert result.returncode == 2
     assert result.stdout == ""
     assert result.stderr.startswith("measure: ")
+
+
+def test_command_line(tmp_path):
+    path = write_record(tmp_path / "steady.dat", steady_columns())
+    arguments = ["steady", str(path), "--freq", "13.56e6", "--amplitude", "3.3", "--tstop", repr(TSTOP)]
+    result = run_command(*arguments)
+    assert result.returncode == 0, result.stderr
+    assert "pce_pct = " in result.stdout
+
+    assert_refused(run_command(*arguments[:-2]))
 
 
 # fixed records in tests/cases
@@ -359,11 +366,4 @@ CASES = ROOT / "tests" / "cases"
 
 @pytest.mark.parametrize("name", ["startup_truncated.dat", "startup_garbled.dat"])
 def test_fixed_bad_startup_records_fail(name):
-    result = subprocess.run(
-        [sys.executable, "-m", "cumulus.measure", "startup", str(CASES / name),
-         "--freq", "13.56e6", "--tstop", "15e-6"],
-        cwd=ROOT, capture_output=True, text=True,
-    )
-    assert result.returncode == 2
-    assert result.stdout == ""
-    assert result.stderr.startswith("measure: ")
+    assert_refused(run_command("startup", str(CASES / name), "--freq", "13.56e6", "--tstop", "15e-6"))
