@@ -1,6 +1,6 @@
 # cumulus-rectifier build
 
-CELLS := pmos_pair nmos_switch cg_comparator rearm_sense delay_cell sr_latch gate_driver bias_mirror
+CELLS := pmos_pair nmos_switch cg_comparator rearm_sense delay_cell sr_latch gate_driver interlock bias_mirror
 NETLIST_DIR := build/xschem
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VENV := build/venv
@@ -10,7 +10,7 @@ CONFIGS := signoff/cumulus.toml $(filter-out signoff/cumulus.toml %.limits.toml,
 # post-processing scripts of the benches call python3 from the environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist venv pytest signoff test rectify clean
+.PHONY: all netlist venv pytest signoff test rectify review clean
 
 all: netlist
 
@@ -39,6 +39,10 @@ test: netlist pytest signoff
 
 rectify: netlist $(PYTHON)
 	signoff sim signoff/cumulus.toml steady --corner typical --samples 0
+
+# start-up cases of the design review, outside CI
+review: netlist $(PYTHON)
+	signoff sim benches/review/review.toml latched dip --out build/signoff/review
 
 clean:
 	rm -rf build
