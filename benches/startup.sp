@@ -2,11 +2,11 @@
 .include ../spice/cumulus_rectifier.sp
 
 .param freq=13.56e6
-.param emf={0.10618*vdd}
+.param emf={0.10504*vdd}
 .csparam emf={emf}
 
 * EMF per volt of amplitude as the steady bench converges to it at typical,
-* 2.2 V and 2 kohm (0.2336 V); the amplitude reached here is printed too.
+* 2.2 V and 2 kohm (0.2311 V); the amplitude reached here is printed too.
 
 * coupled source and receive coil, Q of 12 at 13.56 MHz
 Vemf coil_a tank_n sin(0 {emf} {freq})

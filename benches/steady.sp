@@ -2,13 +2,14 @@
 .include ../spice/cumulus_rectifier.sp
 
 .param freq=13.56e6
-.param emf=0.4 vtp=0 vtn=0 itank=0 vpre=2.9 cload=4.7n
+.param emf=0.4 theta=0 itank=0 vpre=2.9
 .csparam vdd={vdd}
 .csparam rload={rload}
 .csparam freq={freq}
 
 * coupled source and receive coil, Q of 12 at 13.56 MHz
-Vemf coil_a tank_n sin(0 {emf} {freq})
+Vctl ctl 0 {emf}
+Bemf coil_a tank_n V = v(ctl)*sin(2*pi*{freq}*time + {theta})
 Lcoil coil_a coil_b 250n ic={itank}
 Rcoil coil_b tank_p 1.78
 Ctank tank_p tank_n 551p
@@ -26,11 +27,15 @@ xdut acp acn vout vddc 0 pgp pgn ibias dly2 dly1 dly0 cumulus_rectifier
 
 * load: R_L with 4.7 nF and its 50 mohm ESR
 Rload load 0 {rload}
-Cload load esr {cload} ic={vpre}
-
-* pass start: tank state from the last pass, output precharged
-.ic v(tank_p)={vtp} v(tank_n)={vtn} v(acp)={vtp} v(acn)={vtn} v(vout)={vpre} v(load)={vpre} v(vddc)={vpre}
+Cload load esr 4.7n ic={vpre}
 Resr esr 0 0.05
+
+* start near the steady state: tank at its zero crossing, where both terminals
+* sit at VOUT, and the output precharged
+.ic v(tank_p)={vpre} v(tank_n)={vpre} v(acp)={vpre} v(acn)={vpre} v(vout)={vpre} v(load)={vpre} v(vddc)={vpre}
+
+* charge steps into the load while the operating point is found
+Iset 0 load 0
 
 * bias source from VOUT, out of compliance below 0.2 V
 Bbias vout ibias_src I = 10u*(1 - exp(-max(v(vout, ibias_src), 0)/0.05))
@@ -41,7 +46,7 @@ Rdly1 dly1 0 1k
 Rdly0 dly0 0 1k
 
 * differential amplitude for the EMF search
-Bdiff vdiff 0 V = abs(v(tank_p) - v(tank_n))
+Bdiff vdiff 0 V = v(tank_p) - v(tank_n)
 
 .control
 set num_threads=1
@@ -51,88 +56,79 @@ set wr_vecnames
 
 let period = 1/freq
 let omega = 2*pi*freq
+let cload = 4.7e-9
+let zs = 1.78 + j(omega*250e-9)
 
-* first EMF from the loaded tank, rectifier as R_L / (2 VCR^2)
-let vcr = 0.9
-if vdd < 2.5
-  let vcr = 0.85
+* loaded tank with the rectifier as R_L PCE / (2 VCR^2): the EMF, and the
+* phase that puts the tank voltage's zero crossing at t = 0
+let vcr = 0.89
+if vdd < 2.75
+  let vcr = 0.915
 end
-let rpar = rload/(2*vcr*vcr)
-let cpar = 554e-12
-let re = 1.78 + rpar - omega*omega*250e-9*rpar*cpar
-let im = omega*250e-9 + omega*1.78*rpar*cpar
-let e_now = vdd*sqrt(re*re + im*im)/rpar
+let rin = rload*0.86/(2*vcr*vcr)
+let zp = rin/(1 + j(omega*554e-12*rin))
+let e_now = vdd/mag(zp/(zs + zp))
+let theta = -ph(zp/(zs + zp))
+let current = mag(1/(zs + zp))*e_now*sin(ph(1/(zs + zp)) + theta)
 let v_pre = vcr*vdd
-let v_tp = 0
-let v_tn = 0
-let i_tank = 0
+alterparam emf = $&e_now
+alterparam theta = $&theta
+alterparam itank = $&current
+alterparam vpre = $&v_pre
+reset
 
-* Secant passes on the EMF, each continuing from the last tank state, with a
-* plain proportional step where the passes are too short to give a sane slope.
-* They run with a quarter of the load capacitor, because with 4.7 nF the output
-* settles in 20 to 40 cycles. The ripple is then four times larger, so the
-* output's mean under 4.7 nF is taken as its peak less a quarter of the
-* distance from peak to mean.
-alterparam cload = 1.175n
-let cycles = vector(3)
-let cycles[0] = 16
-let cycles[1] = 12
-let cycles[2] = 12
-let e_old = 0
-let a_old = 0
-let pass = 0
-while pass < 3
-  alterparam emf = $&e_now
-  alterparam vpre = $&v_pre
-  alterparam vtp = $&v_tp
-  alterparam vtn = $&v_tn
-  alterparam itank = $&i_tank
-  reset
-  let t_stop = cycles[pass]*period
-  let t_3 = t_stop - period
-  save v(vdiff) v(vout) v(tank_p) v(tank_n) i(vemf)
-  tran 0.25n $&t_stop 0 0.25n uic
-  meas tran amp3 max v(vdiff) from=$&t_3 to=$&t_stop
-  meas tran vo3 avg v(vout) from=$&t_3 to=$&t_stop
-  meas tran vtop max v(vout) from=$&t_3 to=$&t_stop
-  let amp = amp3
-  let vo = vtop - (vtop - vo3)/4
-  let last = length(time) - 1
-  let v_tp = v(tank_p)[last]
-  let v_tn = v(tank_n)[last]
-  let i_tank = -i(vemf)[last]
-  let v_pre = vo*vdd/amp
-  let e_new = e_now*vdd/amp
-  if pass > 0
-    let slope = (amp - a_old)/(e_now - e_old)
-    let gain = amp/e_now
-    if slope > 0.5*gain
-      if slope < 2*gain
-        let e_new = e_now + (vdd - amp)/slope
-      end
-    end
+* Three corrections, four cycles apart, from the last cycle's VCR and
+* efficiency: the output is stepped by a one-cycle charge to VCR times the
+* row's amplitude, and the EMF set for the input power that output needs,
+* through the tank. From the second correction on, the tank's gain is
+* scaled by what the last EMF really gave.
+let t_stop = 23*period
+save v(vdiff) v(acp) v(acn) i(vsacp) i(vsacn) i(vspgp) i(vspgn) v(vout) i(vsload) v(vddc) i(vsvddc) i(vsbias) v(xdut.xchp.ng) v(xdut.xchn.ng)
+let t_next = 3*period
+stop when time > $&t_next
+tran 0.25n $&t_stop 0 0.2n uic
+let step = 0
+let scale = 1
+while step < 3
+  let t_now = (3 + 4*step)*period
+  let t_1 = t_now - period
+  let t_2 = t_now - 2*period
+  meas tran amp_top max v(vdiff) from=$&t_1 to=$&t_now
+  meas tran amp_bottom min v(vdiff) from=$&t_1 to=$&t_now
+  let power = v(acp)*i(vsacp) + v(acn)*i(vsacn)
+  let delivered = v(vout)*i(vsload)
+  meas tran p_in avg power from=$&t_1 to=$&t_now
+  meas tran p_out avg delivered from=$&t_1 to=$&t_now
+  meas tran vo_before avg v(vout) from=$&t_2 to=$&t_1
+  meas tran vo_last avg v(vout) from=$&t_1 to=$&t_now
+  let amp = (amp_top - amp_bottom)/2
+  let rin = amp*amp/(2*p_in)
+  let zp = rin/(1 + j(omega*554e-12*rin))
+  if step > 0
+    let scale = amp/(e_now*mag(zp/(zs + zp)))
   end
-  echo "pass $&pass: emf $&e_now V, amplitude $&amp V, vout $&vo V"
-  let e_old = e_now
-  let a_old = amp
-  let e_now = e_new
-  let pass = pass + 1
-  destroy all
+  let target = vdd*vo_last/amp
+  let rin = rload*(p_out/p_in)*amp*amp/(2*vo_last*vo_last)
+  let zp = rin/(1 + j(omega*554e-12*rin))
+  let e_now = vdd/(scale*mag(zp/(zs + zp)))
+  let charge = cload*(target - 2*vo_last + vo_before)/period
+  echo "step $&step: amplitude $&amp V, vout $&vo_last V, target $&target V, emf to $&e_now V"
+  delete all
+  alter vctl dc = $&e_now
+  alter iset dc = $&charge
+  let t_next = t_now + period
+  stop when time > $&t_next
+  resume
+  delete all
+  alter iset dc = 0
+  let t_next = t_now + 4*period
+  if step < 2
+    stop when time > $&t_next
+  end
+  resume
+  let step = step + 1
 end
 
-* measured pass with the full load capacitor: the last ten of 16 cycles
-alterparam cload = 4.7n
-alterparam emf = $&e_now
-alterparam vpre = $&v_pre
-alterparam vtp = $&v_tp
-alterparam vtn = $&v_tn
-alterparam itank = $&i_tank
-reset
-let t_stop = 16*period
-let t_start = 5.5*period
-save v(acp) v(acn) i(vsacp) i(vsacn) i(vspgp) i(vspgn) v(vout) i(vsload) v(vddc) i(vsvddc) i(vsbias) v(xdut.xchp.ng) v(xdut.xchn.ng)
-tran 0.1n $&t_stop $&t_start 0.1n uic
-echo "measured pass: emf $&e_now V"
 let v_acp = v(acp)
 let v_acn = v(acn)
 let i_acp = i(vsacp)

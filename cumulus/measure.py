@@ -18,7 +18,12 @@ DEAD_SHARE = 0.01
 DEAD_CHARGE = 1e-12
 AMPLITUDE_TOLERANCE = 0.01
 SETTLE_TOLERANCE = 0.005
+SETTLE_LIMIT = 5e-3
 START_TOLERANCE = 1e-3
+
+# Below the lowest sg13_hv NMOS threshold over the corners (0.44 V at ff, 85 C),
+# so that every overlap in which both switches could conduct is counted.
+GATE_THRESHOLD = 0.4
 
 
 class MeasureError(Exception):
@@ -200,9 +205,31 @@ def amplitude_of(time, difference, start, period):
     return float(np.mean(peaks))
 
 
+def cycle_means(time, values, start, period):
+    return np.array([average(*piece) for piece in period_slices(time, values, start, period)])
+
+
 def settling_of(time, vout, start, period):
-    means = [average(*piece) for piece in period_slices(time, vout, start, period)]
+    means = cycle_means(time, vout, start, period)
     return means[-1] - means[0]
+
+
+def parallel(first, second):
+    return first * second / (first + second)
+
+
+def settled_output(means, period, tau):
+    """Last cycle mean plus the distance still to go, and that distance.
+
+    The output approaches its settled value with the known time constant tau,
+    so the distance still to go is the slope of the cycle means times tau. We
+    never fit tau to the ten cycles: their curvature is below the solver's
+    accuracy, and the same record could then pass or fail.
+    """
+    centers = period * np.arange(len(means))
+    slope = np.polyfit(centers, means, 1)[0]
+    remaining = slope * tau
+    return means[-1] + remaining, remaining
 
 
 # switches
@@ -215,17 +242,31 @@ class Switch:
         self.current = current
         self.missed = 0
         self.close = []
+        self.forward = []
+        self.early = []
+        self.late = []
         self.window = []
         self.margin = []
-        self.early = 0.0
-        self.late = 0.0
 
 
-def measure_switch(switch, record, start, end, period, offset, conduction):
+def opening_margin(cycle_time, current, threshold, rises, gate_falls, cycle_end):
+    drops = crossings(cycle_time, current - threshold, rising=False)
+    if not len(drops) or not len(rises):
+        return None
+    zeros = crossings(cycle_time, current, rising=False)
+    zeros = zeros[zeros >= drops[-1]]
+    gate_off = within(gate_falls, rises[0], cycle_end)
+    if len(zeros) and len(gate_off):
+        return zeros[0] - gate_off[0]
+    return None
+
+
+def measure_switch(switch, record, start, end, period, offset):
     time = record["time"]
     difference = record["v_acp"] - record["v_acn"]
     edges = cycle_edges(time, difference, start, end, period, offset * period)
 
+    conduction = switch.current is not None
     signals = [switch.gate - record["v_vddc"] / 2, switch.terminal]
     if conduction:
         signals.append(switch.current)
@@ -250,7 +291,9 @@ def measure_switch(switch, record, start, end, period, offset, conduction):
         if not conduction:
             continue
         cycle_time, cycle_current = clip(rolled_time, current, cycle_start, cycle_end)
-        switch.window.append(time_above(cycle_time, cycle_current - threshold))
+        switch.forward.append(positive_area(cycle_time, cycle_current))
+        window = time_above(cycle_time, cycle_current - threshold)
+        switch.window.append(window if window > 0 else None)
 
         # reverse charge around the forward start
         if cycle_current[0] > threshold:
@@ -258,20 +301,12 @@ def measure_switch(switch, record, start, end, period, offset, conduction):
         else:
             starts = crossings(cycle_time, cycle_current - threshold, rising=True)
             forward_start = starts[0] if len(starts) else cycle_end
-        switch.early += positive_area(*clip(cycle_time, -cycle_current, cycle_start, forward_start))
-        switch.late += positive_area(*clip(cycle_time, -cycle_current, forward_start, cycle_end))
+        switch.early.append(positive_area(*clip(cycle_time, -cycle_current, cycle_start, forward_start)))
+        switch.late.append(positive_area(*clip(cycle_time, -cycle_current, forward_start, cycle_end)))
 
-        # opening against current reversal
-        drops = crossings(cycle_time, cycle_current - threshold, rising=False)
-        if not len(drops) or not len(rises):
-            continue
-        zeros = crossings(cycle_time, cycle_current, rising=False)
-        zeros = zeros[zeros >= drops[-1]]
-        gate_off = within(gate_falls, rises[0], cycle_end)
-        if len(zeros) and len(gate_off):
-            switch.margin.append(zeros[0] - gate_off[0])
-
-    switch.window = [width for width in switch.window if width > 0]
+        switch.margin.append(
+            opening_margin(cycle_time, cycle_current, threshold, rises, gate_falls, cycle_end)
+        )
 
 
 def switches_of(record, with_current):
@@ -287,9 +322,74 @@ def switches_of(record, with_current):
 OFFSETS = {"p": 0.25, "n": -0.25}
 
 
+# reverse charge
+
+def reverse_shares(switches):
+    """Reverse over forward charge of every cycle of each switch, in percent.
+
+    A cycle with almost no forward charge is a dead cycle, reported as None.
+    """
+    forward = np.concatenate([switch.forward for switch in switches])
+    dead_limit = max(DEAD_CHARGE, DEAD_SHARE * float(np.mean(forward)))
+    shares = {}
+    for switch in switches:
+        shares[switch.name] = [
+            None if charge < dead_limit else 100 * (early + late) / charge
+            for charge, early, late in zip(switch.forward, switch.early, switch.late)
+        ]
+    return shares
+
+
+def live_values(switches, shares, attribute):
+    return [
+        value
+        for switch in switches
+        for value, share in zip(getattr(switch, attribute), shares[switch.name])
+        if share is not None and value is not None
+    ]
+
+
+def worst_cycle(switches, shares):
+    cycles = [
+        (100.0 if share is None else share, switch, number)
+        for switch in switches
+        for number, share in enumerate(shares[switch.name])
+    ]
+    return max(cycles, key=lambda cycle: cycle[0])
+
+
+# device stress and overlap
+
+def device_stress(record, start, end):
+    names = ("v_acp", "v_acn", "v_ngp", "v_ngn", "v_vout")
+    _, signals = clip(record["time"], np.array([record[name] for name in names]), start, end)
+    v_acp, v_acn, v_ngp, v_ngn, v_vout = signals
+
+    switch_vds = max(np.max(v_acp), np.max(v_acn))
+    switch_vgd = max(np.max(np.abs(v_ngp - v_acp)), np.max(np.abs(v_ngn - v_acn)))
+    pair_vds = max(np.max(np.abs(v_vout - v_acp)), np.max(np.abs(v_vout - v_acn)))
+    pair_vgd = np.max(np.abs(v_acn - v_acp))
+    return [
+        ("switch_vds_max_v", float(switch_vds)),
+        ("switch_vgd_max_v", float(switch_vgd)),
+        ("pair_vds_max_v", float(pair_vds)),
+        ("pair_vgd_max_v", float(pair_vgd)),
+        ("vds_max_v", float(max(switch_vds, pair_vds))),
+        ("vgd_max_v", float(max(switch_vgd, pair_vgd))),
+    ]
+
+
+def both_on_time(record, start=None, end=None):
+    time = record["time"]
+    both = np.minimum(record["v_ngp"], record["v_ngn"]) - GATE_THRESHOLD
+    if start is not None:
+        time, both = clip(time, both, start, end)
+    return time_above(time, both)
+
+
 # steady state
 
-def steady(record, freq, amplitude, tstop):
+def steady(record, freq, amplitude, tstop, tau):
     period = 1 / freq
     time = record["time"]
     check_span(time, tstop, period)
@@ -302,7 +402,6 @@ def steady(record, freq, amplitude, tstop):
 
     v_acp, v_acn = record["v_acp"], record["v_acn"]
     v_vout = record["v_vout"]
-    difference = v_acp - v_acn
 
     # power
     pin = mean(v_acp * record["i_acp"] + v_acn * record["i_acn"])
@@ -311,57 +410,52 @@ def steady(record, freq, amplitude, tstop):
         raise MeasureError(f"input power is {pin:.6g} W, not positive; check the current signs")
     control = mean(record["v_vddc"] * record["i_vddc"] + v_vout * record["i_bias"])
 
-    # amplitude and output
-    amplitude_v = amplitude_of(time, difference, span_start, period)
-    vout_v = mean(v_vout)
-    drift = settling_of(time, v_vout, span_start, period)
-    _, terminals = clip(time, np.array([v_acp, v_acn]), start, end)
+    # amplitude and settled output
+    amplitude_v = amplitude_of(time, v_acp - v_acn, span_start, period)
+    means = cycle_means(time, v_vout, span_start, period)
+    drift = means[-1] - means[0]
+    settled, remaining = settled_output(means, period, tau)
+    vcr = settled / amplitude_v
 
-    # reverse charge
+    # switches, cycle by cycle
     switches = switches_of(record, with_current=True)
-    forward, reverse = {}, {}
     for switch in switches:
-        current_time, current = clip(time, switch.current, start, end)
-        forward[switch.name] = positive_area(current_time, current)
-        reverse[switch.name] = positive_area(current_time, -current)
-    cycles_in_window = (end - start) * freq
-    share = {}
-    for switch, other in zip(switches, switches[::-1]):
-        charge = forward[switch.name]
-        dead = charge < DEAD_SHARE * forward[other.name] or charge < DEAD_CHARGE * cycles_in_window
-        share[switch.name] = None if dead else 100 * reverse[switch.name] / charge
-
-    # cycle timing
-    for switch in switches:
-        conduction = share[switch.name] is not None
-        measure_switch(switch, record, span_start, end, period, OFFSETS[switch.name], conduction)
-
-    worst = max(switches, key=lambda switch: 100.0 if share[switch.name] is None else share[switch.name])
-    reverse_pct = 100.0 if share[worst.name] is None else share[worst.name]
+        measure_switch(switch, record, span_start, end, period, OFFSETS[switch.name])
+    shares = reverse_shares(switches)
+    reverse_pct, worst, number = worst_cycle(switches, shares)
 
     figures = [
         ("pce_pct", 100 * pout / pin),
-        ("vcr", vout_v / amplitude_v),
+        ("vcr", vcr),
         ("amplitude_v", amplitude_v),
-        ("vout_v", vout_v),
+        ("vout_v", vcr * amplitude),
         ("drift_mv", 1e3 * drift),
+        ("settle_mv", 1e3 * remaining),
         ("pin_mw", 1e3 * pin),
         ("pout_mw", 1e3 * pout),
         ("control_mw", 1e3 * control),
         ("reverse_pct", reverse_pct),
     ]
-    if share[worst.name] is None:
-        notes.append(f"switch {worst.name.upper()} carries no forward current, reverse split left out")
+    if shares[worst.name][number] is None:
+        dead = shares[worst.name].count(None)
+        notes.append(
+            f"switch {worst.name.upper()} carries almost no forward current in {dead} of {CYCLES} cycles, "
+            "reverse split left out"
+        )
     else:
-        split = worst.early + worst.late
-        early = worst.early / split if split > 0 else 0.0
-        late = worst.late / split if split > 0 else 0.0
-        figures.append(("reverse_early_pct", reverse_pct * early))
-        figures.append(("reverse_late_pct", reverse_pct * late))
+        early, late = worst.early[number], worst.late[number]
+        split = early + late
+        figures.append(("reverse_early_pct", reverse_pct * early / split if split > 0 else 0.0))
+        figures.append(("reverse_late_pct", reverse_pct * late / split if split > 0 else 0.0))
     figures.append(("missed_pulses", sum(switch.missed for switch in switches)))
 
-    for name, attribute in (("window_ns", "window"), ("close_ns", "close"), ("off_margin_ns", "margin")):
-        values = [value for switch in switches for value in getattr(switch, attribute)]
+    # timing, with the dead cycles left out of the current figures
+    timing = {
+        "window_ns": live_values(switches, shares, "window"),
+        "close_ns": [value for switch in switches for value in switch.close],
+        "off_margin_ns": live_values(switches, shares, "margin"),
+    }
+    for name, values in timing.items():
         if not values:
             notes.append(f"no cycle has the edges for {name}, left out")
         elif name == "off_margin_ns":
@@ -369,17 +463,22 @@ def steady(record, freq, amplitude, tstop):
         else:
             figures.append((name, 1e9 * float(np.mean(values))))
 
-    figures.append(("vds_max_v", float(np.max(terminals))))
-    figures.append(("vgd_max_v", float(np.max(np.abs(terminals[0] - terminals[1])))))
+    figures.append(("both_on_ns", 1e9 * both_on_time(record, start, end)))
+    figures.extend(device_stress(record, start, end))
 
     # acceptance of the record
     if abs(amplitude_v - amplitude) > AMPLITUDE_TOLERANCE * amplitude:
         raise MeasureError(
             f"amplitude is {amplitude_v:.6g} V, more than 1% from the requested {amplitude:.6g} V"
         )
-    if abs(drift) > SETTLE_TOLERANCE * abs(vout_v):
+    if abs(drift) > SETTLE_TOLERANCE * abs(means[-1]):
         raise MeasureError(
             f"VOUT drifts {1e3 * drift:.6g} mV over the last {CYCLES} cycles, not settled"
+        )
+    if abs(remaining) > SETTLE_LIMIT:
+        raise MeasureError(
+            f"VOUT is still {1e3 * remaining:.6g} mV from its settled value, "
+            f"more than {1e3 * SETTLE_LIMIT:.6g} mV, not settled"
         )
     return figures, notes
 
@@ -415,13 +514,14 @@ def startup(record, freq, tstop):
     difference = record["v_acp"] - record["v_acn"]
     switches = switches_of(record, with_current=False)
     for switch in switches:
-        measure_switch(switch, record, span_start, end, period, OFFSETS[switch.name], False)
+        measure_switch(switch, record, span_start, end, period, OFFSETS[switch.name])
 
     figures = [
         ("vfinal_v", vfinal),
         ("t90_us", 1e6 * t90),
         ("amplitude_v", amplitude_of(time, difference, span_start, period)),
         ("missed_pulses", sum(switch.missed for switch in switches)),
+        ("both_on_ns", 1e9 * both_on_time(record)),
     ]
     return figures, []
 
@@ -450,6 +550,9 @@ def build_parser():
         command.add_argument("--tstop", type=positive, required=True)
         if name == "steady":
             command.add_argument("--amplitude", type=positive, required=True)
+            command.add_argument("--rload", type=positive, required=True)
+            command.add_argument("--cload", type=positive, required=True)
+            command.add_argument("--rsource", type=positive, required=True)
     return parser
 
 
@@ -464,7 +567,8 @@ def main(argv=None):
         args = build_parser().parse_args(argv)
         if args.command == "steady":
             record = read_record(args.record, STEADY_COLUMNS)
-            figures, notes = steady(record, args.freq, args.amplitude, args.tstop)
+            tau = args.cload * parallel(args.rload, args.rsource)
+            figures, notes = steady(record, args.freq, args.amplitude, args.tstop, tau)
         else:
             record = read_record(args.record, STARTUP_COLUMNS)
             figures, notes = startup(record, args.freq, args.tstop)

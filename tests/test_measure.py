@@ -20,6 +20,10 @@ VOUT = 2.9
 LOAD_CURRENT = 2.9e-3
 PCE = 80.0
 PEAK_CURRENT = 20e-3
+RLOAD = 1000.0
+CLOAD = 4.7e-9
+RSOURCE = 500.0
+TAU = CLOAD * RLOAD * RSOURCE / (RLOAD + RSOURCE)
 
 # switch shape, in radians after the switch's own terminal falls through 0 V
 FORWARD = (0.15 * np.pi, 0.85 * np.pi)
@@ -47,7 +51,7 @@ def half_sine(phase, first, last):
     return np.where(inside, np.sin(np.pi * (phase - first) / (last - first)), 0.0)
 
 
-def switch_current(phase, early=0.1, late=0.2, peak=PEAK_CURRENT):
+def switch_current(phase, early, late, peak=PEAK_CURRENT):
     first, last = FORWARD
     return peak * (
         half_sine(phase, first, last)
@@ -66,13 +70,25 @@ def expected_reverse(early, late):
     return 100 * (early + late) * LOBE / (last - first)
 
 
+def lobes(cycle, usual, odd):
+    """Early and late lobe heights of each sample, from its switch cycle number."""
+    early = np.full(cycle.shape, float(usual[0]))
+    late = np.full(cycle.shape, float(usual[1]))
+    for number, (odd_early, odd_late) in (odd or {}).items():
+        early[cycle == number] = odd_early
+        late[cycle == number] = odd_late
+    return early, late
+
+
 def steady_columns(amplitude=AMPLITUDE, split=(1.5, 0.5), reverse_p=(0.1, 0.2),
-                   reverse_n=(0.1, 0.2), tstop=TSTOP):
+                   reverse_n=(0.1, 0.2), odd_p=None, odd_n=None, tstop=TSTOP):
     time = time_grid(TSTART, tstop)
     angle = OMEGA * time + PHASE
     difference = amplitude * np.sin(angle)
     v_acp = terminal(difference)
     v_acn = terminal(-difference)
+    cycle_p = np.floor((angle - np.pi) / (2 * np.pi))
+    cycle_n = np.floor(angle / (2 * np.pi))
 
     # input conductances set for the nominal PCE
     mean_square = np.mean(terminal(amplitude * np.sin(np.linspace(0, 2 * np.pi, 200001))) ** 2)
@@ -85,8 +101,8 @@ def steady_columns(amplitude=AMPLITUDE, split=(1.5, 0.5), reverse_p=(0.1, 0.2),
         "v_acn": v_acn,
         "i_acp": split[0] * conductance * v_acp,
         "i_acn": split[1] * conductance * v_acn,
-        "i_pgp": switch_current(phase_p, *reverse_p),
-        "i_pgn": switch_current(phase_n, *reverse_n),
+        "i_pgp": switch_current(phase_p, *lobes(cycle_p, reverse_p, odd_p)),
+        "i_pgn": switch_current(phase_n, *lobes(cycle_n, reverse_n, odd_n)),
         "v_vout": VOUT + 0.01 * np.sin(2 * angle),
         "i_load": np.full_like(time, LOAD_CURRENT),
         "v_vddc": np.full_like(time, VDDC),
@@ -131,7 +147,8 @@ def run(capsys, *args):
 
 
 def run_steady(capsys, path, amplitude=AMPLITUDE, tstop=TSTOP):
-    return run(capsys, "steady", path, "--freq", FREQ, "--amplitude", amplitude, "--tstop", tstop)
+    return run(capsys, "steady", path, "--freq", FREQ, "--amplitude", amplitude, "--tstop", tstop,
+               "--rload", RLOAD, "--cload", CLOAD, "--rsource", RSOURCE)
 
 
 def expect_failure(capsys, path, words, tstop=TSTOP, amplitude=AMPLITUDE):
@@ -158,6 +175,7 @@ def test_nominal_figures(tmp_path, capsys):
     assert figures["vcr"] == pytest.approx(VOUT / AMPLITUDE, rel=1e-3)
     assert figures["vout_v"] == pytest.approx(VOUT, rel=1e-4)
     assert abs(figures["drift_mv"]) < 0.1
+    assert abs(figures["settle_mv"]) < 0.1
     assert figures["control_mw"] == pytest.approx(VDDC * 0.5 + VOUT * 0.01, rel=1e-3)
     assert figures["missed_pulses"] == 0
 
@@ -172,8 +190,11 @@ def test_nominal_figures(tmp_path, capsys):
     assert figures["off_margin_ns"] == pytest.approx(margin, abs=0.05)
     assert figures["window_ns"] == pytest.approx(width / OMEGA * 1e9, abs=0.05)
 
-    assert figures["vds_max_v"] == pytest.approx(terminal(AMPLITUDE), rel=1e-3)
-    assert figures["vgd_max_v"] == pytest.approx(AMPLITUDE, rel=1e-3)
+    assert figures["both_on_ns"] == 0
+    assert figures["switch_vds_max_v"] == pytest.approx(terminal(AMPLITUDE), rel=1e-3)
+    assert figures["pair_vgd_max_v"] == pytest.approx(AMPLITUDE, rel=1e-3)
+    assert figures["vds_max_v"] == figures["switch_vds_max_v"]
+    assert figures["vgd_max_v"] == figures["pair_vgd_max_v"]
 
 
 def test_pce_catches_scale_and_sign(tmp_path, capsys):
@@ -218,6 +239,58 @@ def test_worst_switch_in_either_order(tmp_path, capsys):
     for name in ("reverse_pct", "reverse_early_pct", "reverse_late_pct"):
         assert first[name] == pytest.approx(second[name], rel=1e-3)
     assert first["reverse_pct"] == pytest.approx(expected_reverse(*worse), rel=0.01)
+
+
+# 30% of the forward charge with a third of it early, 20% mostly early, and 0.3%
+BAD = (0.7, 1.4)
+SECOND = (1.0, 0.4)
+GOOD = (0.007, 0.014)
+
+
+def odd_cycles(*cycles):
+    odd = {"odd_p": {}, "odd_n": {}}
+    for side, number, lobe in cycles:
+        odd[f"odd_{side}"][number] = lobe
+    return odd
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+@pytest.mark.parametrize("cycle", [15, 23])
+def test_one_bad_cycle_among_good(tmp_path, capsys, side, cycle):
+    columns = steady_columns(reverse_p=GOOD, reverse_n=GOOD, **odd_cycles((side, cycle, BAD)))
+    code, figures, error = run_steady(capsys, write_record(tmp_path / "bad.dat", columns))
+    assert code == 0, error
+    assert figures["reverse_pct"] == pytest.approx(30, rel=0.01)
+    assert figures["reverse_early_pct"] == pytest.approx(10, rel=0.01)
+    assert figures["reverse_late_pct"] == pytest.approx(20, rel=0.01)
+
+
+@pytest.mark.parametrize("worse, better", [
+    (("p", 15), ("p", 23)),
+    (("p", 23), ("p", 15)),
+    (("n", 16), ("n", 22)),
+    (("p", 19), ("n", 19)),
+    (("n", 19), ("p", 19)),
+])
+def test_worst_cycle_in_either_order(tmp_path, capsys, worse, better):
+    odd = odd_cycles((*worse, BAD), (*better, SECOND))
+    columns = steady_columns(reverse_p=GOOD, reverse_n=GOOD, **odd)
+    _, figures, _ = run_steady(capsys, write_record(tmp_path / "two.dat", columns))
+    assert figures["reverse_pct"] == pytest.approx(30, rel=0.01)
+    assert figures["reverse_early_pct"] == pytest.approx(10, rel=0.01)
+    assert figures["reverse_late_pct"] == pytest.approx(20, rel=0.01)
+
+
+def test_dead_cycle(tmp_path, capsys):
+    columns = steady_columns()
+    cycle = np.floor((OMEGA * columns["time"] + PHASE) / (2 * np.pi))
+    columns["i_pgn"] = np.where(cycle == 18, 0.0, columns["i_pgn"])
+    code, figures, error = run_steady(capsys, write_record(tmp_path / "cycle.dat", columns))
+    assert code == 0
+    assert figures["reverse_pct"] == 100
+    assert figures["missed_pulses"] == 0
+    assert "reverse_early_pct" not in figures
+    assert "switch N" in error and "1 of 10" in error
 
 
 def test_dead_switch(tmp_path, capsys):
@@ -308,6 +381,132 @@ def test_drifting_output_fails(tmp_path, capsys):
     expect_failure(capsys, write_record(tmp_path / "drift.dat", columns), "drifts")
 
 
+def approach(distance, seed):
+    """Output still `distance` below its settled VOUT at the last cycle, with solver noise."""
+    columns = steady_columns()
+    time = columns["time"]
+    rng = np.random.default_rng(seed)
+    last = TSTOP - PERIOD / 2
+    columns["v_vout"] = (columns["v_vout"] - distance * np.exp(-(time - last) / TAU)
+                         + rng.normal(0, 0.3e-3, len(time)))
+    return columns
+
+
+@pytest.mark.parametrize("distance", [2e-3, -2e-3])
+def test_settling_output_judged_at_settled_value(tmp_path, capsys, distance):
+    for seed in range(20):
+        path = write_record(tmp_path / "approach.dat", approach(distance, seed))
+        code, figures, error = run_steady(capsys, path)
+        assert code == 0, error
+        assert figures["vcr"] * figures["amplitude_v"] == pytest.approx(VOUT, abs=1e-3)
+        assert 0.9 < figures["settle_mv"] / (1e3 * distance) < 1.5
+
+
+@pytest.mark.parametrize("distance", [10e-3, -10e-3])
+def test_unsettled_output_fails(tmp_path, capsys, distance):
+    for seed in range(20):
+        path = write_record(tmp_path / "approach.dat", approach(distance, seed))
+        expect_failure(capsys, path, "from its settled value")
+
+
+@pytest.mark.parametrize("error", [0.992, 1.008])
+def test_amplitude_inside_acceptance_keeps_vout(tmp_path, capsys, error):
+    columns = steady_columns(amplitude=error * AMPLITUDE)
+    columns["v_vout"] = error * columns["v_vout"]
+    code, figures, message = run_steady(capsys, write_record(tmp_path / "off.dat", columns))
+    assert code == 0, message
+    assert figures["amplitude_v"] == pytest.approx(error * AMPLITUDE, rel=1e-3)
+    assert figures["vout_v"] == pytest.approx(VOUT, abs=1e-3)
+
+
+# device stress
+
+def index_at(time, angle):
+    return int(np.argmin(np.abs(OMEGA * time + PHASE - angle)))
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_device_stress_extremes(tmp_path, capsys, side):
+    own, other = ("v_acp", "v_acn") if side == "p" else ("v_acn", "v_acp")
+    gate = "v_ng" + side
+    shift = 0.0 if side == "p" else np.pi
+    columns = steady_columns()
+    time = columns["time"]
+
+    # common-mode lift at the own terminal's peak, outside the window too
+    lift = index_at(time, 2 * np.pi * 17 + np.pi / 2 + shift)
+    before = int(np.argmin(np.abs(time - 13.75 * PERIOD)))
+    columns[own][lift] += 0.45
+    columns[other][lift] += 0.45
+    columns[own][before] += 2.0
+    columns[other][before] += 2.0
+    switch_vds = columns[own][lift]
+
+    # gate overshoot while the switch conducts
+    overshoot = index_at(time, 2 * np.pi * 19 + 3 * np.pi / 2 + shift)
+    columns[gate][overshoot] = 4.3
+    switch_vgd = 4.3 - columns[own][overshoot]
+
+    # terminal undershoot at the zero crossing, VOUT 1 V above the pair's own terminal
+    undershoot = index_at(time, 2 * np.pi * 21 + shift)
+    columns[own][undershoot] = -1.0
+    columns[other][undershoot] = 0.0
+    columns["v_vout"][undershoot] = VOUT
+
+    code, figures, error = run_steady(capsys, write_record(tmp_path / "stress.dat", columns))
+    assert code == 0, error
+    assert figures["switch_vds_max_v"] == pytest.approx(switch_vds, abs=1e-5)
+    assert figures["switch_vgd_max_v"] == pytest.approx(switch_vgd, abs=1e-5)
+    assert figures["pair_vds_max_v"] == pytest.approx(VOUT + 1.0, abs=1e-5)
+    assert figures["pair_vgd_max_v"] == pytest.approx(AMPLITUDE, rel=1e-3)
+    assert figures["vds_max_v"] == pytest.approx(VOUT + 1.0, abs=1e-5)
+    assert figures["vgd_max_v"] == pytest.approx(switch_vgd, abs=1e-5)
+
+
+# both gates on
+
+PULSE_FLAT = 2e-9
+PULSE_RAMP = 2e-9
+PULSE_ON = PULSE_FLAT + 2 * PULSE_RAMP * (1 - 0.4 / VDDC)
+
+
+def gate_pulses(time, centers):
+    """Extra gate pulses to VDDC with linear edges, one around each center."""
+    distance = np.min(np.abs(time[:, None] - np.asarray(centers)[None, :]), axis=1)
+    return VDDC * np.clip((PULSE_FLAT / 2 + PULSE_RAMP - distance) / PULSE_RAMP, 0.0, 1.0)
+
+
+def plateau_center(cycle, side):
+    """Middle of the high part of a switch gate in the given cycle."""
+    angle = 2 * np.pi * cycle + (np.pi if side == "p" else 0.0) + np.mean(GATE)
+    return (angle - PHASE) / OMEGA
+
+
+def test_both_on_steady(tmp_path, capsys):
+    columns = steady_columns()
+    time = columns["time"]
+    # one overlap falls before the measured cycles
+    extra_p = gate_pulses(time, [plateau_center(16, "n"), plateau_center(20, "n")])
+    extra_n = gate_pulses(time, [plateau_center(13, "p"), plateau_center(22, "p")])
+    assert plateau_center(13, "p") < TSTOP - 10 * PERIOD
+    columns["v_ngp"] = np.maximum(columns["v_ngp"], extra_p)
+    columns["v_ngn"] = np.maximum(columns["v_ngn"], extra_n)
+    code, figures, error = run_steady(capsys, write_record(tmp_path / "both.dat", columns))
+    assert code == 0, error
+    assert figures["both_on_ns"] == pytest.approx(3 * PULSE_ON * 1e9, abs=0.02)
+
+
+def test_both_on_startup(tmp_path, capsys):
+    columns = startup_columns(1.5e-6, 15e-6)
+    time = columns["time"]
+    centers = [plateau_center(cycle, "n") for cycle in (2, 100, 200)]
+    columns["v_ngp"] = np.maximum(columns["v_ngp"], gate_pulses(time, centers))
+    path = write_record(tmp_path / "startup.dat", columns)
+    code, figures, error = run(capsys, "startup", path, "--freq", FREQ, "--tstop", 15e-6)
+    assert code == 0, error
+    assert figures["both_on_ns"] == pytest.approx(3 * PULSE_ON * 1e9, abs=0.02)
+
+
 def test_swapped_input_sign_fails(tmp_path, capsys):
     columns = steady_columns(split=(1.0, 1.0))
     columns["i_acp"] = -columns["i_acp"]
@@ -326,6 +525,7 @@ def test_startup_t90(tmp_path, capsys):
     assert figures["vfinal_v"] == pytest.approx(1.9, rel=1e-3)
     assert figures["amplitude_v"] == pytest.approx(2.2, rel=1e-3)
     assert figures["missed_pulses"] == 0
+    assert figures["both_on_ns"] == 0
 
 
 def test_startup_unsettled_fails(tmp_path, capsys):
@@ -351,12 +551,15 @@ def assert_refused(result):
 
 def test_command_line(tmp_path):
     path = write_record(tmp_path / "steady.dat", steady_columns())
-    arguments = ["steady", str(path), "--freq", "13.56e6", "--amplitude", "3.3", "--tstop", repr(TSTOP)]
+    arguments = ["steady", str(path), "--freq", "13.56e6", "--amplitude", "3.3", "--tstop", repr(TSTOP),
+                 "--rload", "1000", "--cload", "4.7e-9", "--rsource", "500"]
     result = run_command(*arguments)
     assert result.returncode == 0, result.stderr
     assert "pce_pct = " in result.stdout
+    assert "settle_mv = " in result.stdout
 
-    assert_refused(run_command(*arguments[:-2]))
+    for cut in range(6, len(arguments), 2):
+        assert_refused(run_command(*arguments[:cut], *arguments[cut + 2:]))
 
 
 # fixed records in tests/cases
