@@ -45,7 +45,7 @@ Rdly2 dly2 vddc 1k
 Rdly1 dly1 0 1k
 Rdly0 dly0 0 1k
 
-* differential amplitude for the EMF search
+* differential voltage for the EMF search; the amplitude is its larger peak
 Bdiff vdiff 0 V = v(tank_p) - v(tank_n)
 
 .control
@@ -101,7 +101,10 @@ while step < 3
   meas tran p_out avg delivered from=$&t_1 to=$&t_now
   meas tran vo_before avg v(vout) from=$&t_2 to=$&t_1
   meas tran vo_last avg v(vout) from=$&t_1 to=$&t_now
-  let amp = (amp_top - amp_bottom)/2
+  let amp = amp_top
+  if -amp_bottom > amp_top
+    let amp = -amp_bottom
+  end
   let rin = amp*amp/(2*p_in)
   let zp = rin/(1 + j(omega*554e-12*rin))
   if step > 0

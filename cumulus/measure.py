@@ -467,19 +467,26 @@ def steady(record, freq, amplitude, tstop, tau):
     figures.extend(device_stress(record, start, end))
 
     # acceptance of the record
+    problems = []
     if abs(amplitude_v - amplitude) > AMPLITUDE_TOLERANCE * amplitude:
-        raise MeasureError(
+        problems.append(
             f"amplitude is {amplitude_v:.6g} V, more than 1% from the requested {amplitude:.6g} V"
         )
     if abs(drift) > SETTLE_TOLERANCE * abs(means[-1]):
-        raise MeasureError(
-            f"VOUT drifts {1e3 * drift:.6g} mV over the last {CYCLES} cycles, not settled"
-        )
+        problems.append(f"VOUT drifts {1e3 * drift:.6g} mV over the last {CYCLES} cycles, not settled")
     if abs(remaining) > SETTLE_LIMIT:
-        raise MeasureError(
+        problems.append(
             f"VOUT is still {1e3 * remaining:.6g} mV from its settled value, "
             f"more than {1e3 * SETTLE_LIMIT:.6g} mV, not settled"
         )
+
+    # A switch that misses pulses is a circuit failure, and the bench cannot be
+    # expected to settle a broken rectifier, so its figures are still reported.
+    missed = sum(switch.missed for switch in switches)
+    if problems and missed == 0:
+        raise MeasureError(problems[0])
+    for problem in problems:
+        notes.append(f"{problem}; reported anyway, since {missed} switch pulses were missed")
     return figures, notes
 
 

@@ -305,6 +305,15 @@ def test_dead_switch(tmp_path, capsys):
     assert "switch P" in error
 
 
+def test_dead_switch_reported_from_an_unsettled_record(tmp_path, capsys):
+    columns = steady_columns(amplitude=1.02 * AMPLITUDE)
+    columns["v_ngp"] = np.zeros_like(columns["time"])
+    code, figures, error = run_steady(capsys, write_record(tmp_path / "dead.dat", columns))
+    assert code == 0
+    assert figures["missed_pulses"] == 10
+    assert "amplitude" in error and "reported anyway" in error
+
+
 def test_extra_gate_pulse_counts(tmp_path, capsys):
     columns = steady_columns()
     time = columns["time"]
