@@ -481,12 +481,15 @@ def steady(record, freq, amplitude, tstop, tau):
         )
 
     # A switch that misses pulses is a circuit failure, and the bench cannot be
-    # expected to settle a broken rectifier, so its figures are still reported.
+    # expected to settle a broken rectifier. Such a record still gives its
+    # pulse figures, so that the function rows fail on them, and nothing else.
     missed = sum(switch.missed for switch in switches)
     if problems and missed == 0:
         raise MeasureError(problems[0])
-    for problem in problems:
-        notes.append(f"{problem}; reported anyway, since {missed} switch pulses were missed")
+    if problems:
+        notes.extend(f"{problem}; only the pulse figures are given, {missed} pulses were missed"
+                     for problem in problems)
+        figures = [(name, value) for name, value in figures if name in ("missed_pulses", "both_on_ns")]
     return figures, notes
 
 

@@ -311,7 +311,8 @@ def test_dead_switch_reported_from_an_unsettled_record(tmp_path, capsys):
     code, figures, error = run_steady(capsys, write_record(tmp_path / "dead.dat", columns))
     assert code == 0
     assert figures["missed_pulses"] == 10
-    assert "amplitude" in error and "reported anyway" in error
+    assert "pce_pct" not in figures and "reverse_pct" not in figures
+    assert "amplitude" in error and "only the pulse figures" in error
 
 
 def test_extra_gate_pulse_counts(tmp_path, capsys):
