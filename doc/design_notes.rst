@@ -3,10 +3,10 @@ Design notes
 
 Each entry is a design failure met on the way, with its cause and the fix, or
 the reason it is still open. Every figure here is from the schematic
-(transistors with estimated wire loads). Figures given at a corner other than
-typical come from the whole ``signoff run signoff/cumulus.toml`` of CI; the
-others from ``signoff sim`` of the steady bench at typical, or from decks run
-once outside CI where stated.
+(transistors with estimated wire loads). Each entry says which run gave its
+figures: a whole ``signoff run`` of CI, ``signoff sim`` of one bench, or a deck
+run once outside CI. The entries are in the order the failures were met, so the
+early ones describe benches and cells that have since changed.
 
 Steady bench stopped at the first time step
 -------------------------------------------
@@ -93,35 +93,271 @@ while VOUT charged passively. The run ended
 at 2.040 V with no missed pulse in the last ten cycles, 5.24 us to 90% from the
 0.9 V start. This was run once, outside CI, at typical only.
 
-Start-up stalls at slow_cold (open)
+With the repaired channel, ``make review`` runs this case and a dip at all three
+corners (``benches/review``, outside CI). From 0.9 V with both pulse latches
+set, the gates rise to 0.70 V at typical, 0.29 V at slow_cold and 0.84 V at
+fast_hot for about 5 ns, until bias-good (low at 0.9 V) resets the latches.
+Both gates are above 0.4 V together for 5.3 ns at typical and 4.6 ns at
+fast_hot in that first moment, which the interlock cannot prevent when both
+latches start set. The runs then charge passively and end at 2.008, 2.002 and
+2.002 V with no missed pulse, 4.87, 5.35 and 4.57 us to 90%. The dip case
+starts the whole circuit at 2.2 V and 2 kohm with VOUT at 1.45 V for 0.6 us,
+the state in which the first cut locked. VOUT rises by 28, 23 and 28 mV
+(typical, slow_cold, fast_hot) and both gates are never above 0.4 V together
+after the first 20 ns. The first 20 ns are left out because the run starts with
+VDDC at 1.45 V and every inner node at 0 V, and both drivers then pass a gate
+pulse of about 0.6 V for 1.5 ns before the latches settle.
+
+
+Start-up stalled at slow_cold
+-----------------------------
+
+The first cut's start-up run at slow_cold (ss, -20 C), 2.2 V and 2 kohm ended
+at 1.299 V with 21 missed or extra pulses, and its t90 of 4.06 us was measured
+against that stalled output. A 0.6 us run from VOUT 1.3 V showed the pulse
+ending while the switch still conducted, the terminal bouncing to about 0.8 V
+and the switch firing twice in a half cycle. A second reading of that record
+found more behind it. rearm_sense could release only through a PMOS whose gate
+cannot fall below a threshold, so below about 1.5 V VDDC it stayed set, and 83
+of 95 re-fires of switch P came with the terminal never above VDDC/2. A
+re-armed comparator fired at once, because its inner node was left high while
+it was disabled, and both switch gates were high together for 128 ns, which
+shorts VOUT through the PMOS pair.
+
+Four changes closed it, each in an entry below: re-arm near VDDC from the
+channel's own terminal, a comparator that is cleared while disabled, the
+interlock, and a bias-good that waits for the bias to be whole. The start-up
+runs at all three corners now end above 2.0 V with no missed pulse (see the
+README's results).
+
+Fingers narrower than the kit draws
 -----------------------------------
 
-The start-up run at slow_cold (ss, -20 C), 2.2 V and 2 kohm ends at 1.299 V
-with 21 missed or extra pulses in its last ten cycles, so the rows
-startup_final and startup_function fail there. Its t90 of 4.06 us is measured
-against that stalled output, which is the false pass that the second review
-described and that the two rows were added to catch. A 0.6 us run at slow_cold
-with VOUT started at 1.3 V shows why. The control does fire at that supply, but
-the comparator, latch and driver are slow at 1.3 V and the pulse ends while the
-switch still carries current. The tank capacitor then lifts the terminal to
-about 0.8 V, above the re-arm threshold (about half of VDDC), the arm latch is
-set again, and the switch fires a second time in the same half cycle. The
-output falls towards the passive level instead of rising. The steady runs at
-slow_cold start precharged near 2 V and are not affected.
+Three sg13_hv fingers were under the 0.30 um that the kit's PCells draw and the
+model card is fitted from: the comparator's reference device MN1 (0.2u/0.5u),
+which sets the built-in offset, its second-stage sink MNA (0.15u/2u) and
+rearm_sense's MPR (0.15u/4u). MN1 became 0.3u/0.75u and MNA 0.3u/4u, keeping
+W/L, and MPR left with the old re-arm circuit. Widening MN1 alone moved the DC
+trip point at typical from 0.316 to 0.374 V at 3.0 V VDDC, from 0.290 to
+0.345 V at 2.0 V and from 0.186 to 0.214 V at 1.3 V, so the offset was
+re-centred by narrowing the common-gate device MN2 from 3.6u to 1.7u. The
+final cell trips at 0.315, 0.286 and 0.171 V. We kept MN2 at L = 0.5 um:
+a version matched to MN1's length (4.5u/0.75u) gave the same trip point and
+spread but was 0.3 ns slower. These figures come from a DC sweep of the
+comparator alone, run outside CI and not kept; benches/comparator.sp now
+prints the trip level on a 1 mV/ns ramp, which reads 2 to 4 mV lower.
 
-A fix is not built yet. The re-arm threshold should sit close to VDDC (the
-idle terminal is clamped at VOUT by the PMOS pair), or re-arm should also wait
-for the other switch's pulse, so that a bounce after an early opening cannot
-arm the comparator again.
+Comparator fired on re-arm and drew a crowbar current
+-----------------------------------------------------
 
-VCR at fast_hot (open)
+While a comparator was disabled its bias was cut, so vg floated near a
+threshold while the terminal sat 0.2 to 0.3 V below ground under the
+conducting switch. MN2 then pulled the first-stage output low, the second-stage
+node went high, and the comparator fired the moment it was re-armed. The same
+state drew 176 uA for as long as the terminal stayed low after each pulse. MNV
+now pulls vg to ground while disabled, a stronger keeper (MPK, 1u/0.4u) holds
+the first-stage output high and MNR holds the second stage low. The comparator
+alone at typical and 3.0 V draws 55 uW over a period with one firing, against
+229 uW before, and re-enabled with its terminal high it stays quiet at every
+corner (benches/comparator.sp, rearm_fires = 0 at the five corners).
+
+Re-arm stuck set at low VDDC
+----------------------------
+
+rearm_sense is now a PMOS common-gate sense against VDDC, the mirror image of
+the comparator. A PMOS diode from VDDC sets a gate line one threshold below it,
+a wider PMOS with that gate and its source on the terminal pulls a node up once
+the terminal is within about 0.25 V of VDDC, a mirrored sink pulls it down
+otherwise, and two inverters restore full swing. The idle terminal sits at VOUT
+(which is VDDC) plus the PMOS pair's drop, while a terminal that bounces after
+an early opening stays far below, so the bounce can no longer re-arm the
+channel. Run alone at ss and -20 C with terminal steps through 100 ohm, the
+rising threshold is 0.194, 0.217, 0.235 and 0.237 V below VDDC at 1.2, 1.3,
+1.5 and 1.8 V, the output swings rail to rail, and bounces to 0.8 V and to
+VDDC/2 move it by less than 30 uV (decks run outside CI; benches/rearm.sp
+repeats the 1.2 V and 3.0 V cases). Our first version tied the sense PMOS's
+body to its source, and the well's swing on the terminal then kicked the gate
+line up by more than 2 V, so that at 3.0 V the output did not rise for 35 ns.
+The body now sits at VDDC, which forward-biases it by at most 0.2 V while the
+terminal is above VDDC.
+
+Both switches on together
+-------------------------
+
+Nothing stopped a switch from closing while the other was on. The interlock
+cell now gives each channel a gate_on output, high from the moment its pulse
+latch sets until its gate is below an NMOS threshold, and lets its own pulse
+latch set only while the other channel's gate_on is low. The time both gates
+spend above 0.4 V is printed as both_on_ns and held at zero by rows on the
+steady and start-up runs. Each switch gate also has a 200 kohm rhigh to its
+source, so it stays off while VDDC is too low for the driver to hold it.
+
+Bias-good released below the floor of the control
+-------------------------------------------------
+
+The first bias-good released as soon as IBIAS flowed, at about 0.9 V VDDC. We
+first added a VDDC floor from a divider into an NMOS threshold, which released
+at 1.18 V at ss and -20 C but, following Vtn, at 0.75 V at ff and 85 C. The
+start-up run at fast_hot then showed both gates above 0.4 V together for
+115 ns in all, at VOUT between 0.76 and 0.89 V. There IBIAS is already out of
+its source's compliance, since vbn sits within a few tens of mV of VDDC, so the
+delay cell ran its pulse past the half cycle and the comparator took tens of ns
+to recover. When the interlock let go, both pulse latches set in the same
+instant. The floor that matters is the bias itself, so bias-good now waits
+until VDDC is about 0.1 V above vbn. A wide NMOS follower from vbn drives the
+gate of a PMOS from VDDC, whose threshold cancels the follower's to first
+order. Alone, the cell releases at 1.21 V rising and 1.14 V falling at ss and
+-20 C, 1.13 and 1.05 V at typical, and 1.04 and 0.90 V at ff and 85 C. These
+values lie below the passive output at slow_cold and 2.2 V, which reached
+1.47 V after 12 us with the bias off (a start-up run outside CI). With it,
+the start-up runs at slow_cold and fast_hot (``signoff sim`` of the start-up
+bench) end at 2.006 V with t90 of 7.64 and 6.49 us, no missed pulse and no
+overlap.
+
+On-time spread over the corners
+-------------------------------
+
+The first delay cell's on-time at 3'b100 spanned 6.46 ns at fast_hot to
+9.34 ns at slow_cold (VDDC 3.0 V), a ratio of 1.45, so VCR at fast_hot and
+3.3 V missed 0.88 (0.873) while at slow_cold and 2.2 V the switch conducted
+past its current zero. The MIM ramp capacitors are now thick-oxide NMOS gates
+in inversion, whose capacitance rises on a fast die as the sensing PMOS's
+threshold falls, and the sensing PMOS is long (2.5u/1u) so that its larger
+overdrive offsets the threshold's fall with temperature. We tried a PMOS in
+accumulation first, but it lost 29% of its capacitance at 1 V of gate bias,
+against 7% for the NMOS. An unused code capacitor has its channel pulled to
+VDDC, so it never inverts and adds only about 27% of a unit. The on-time at
+3'b100 is 8.02 ns at typical, 8.33 ns at slow_cold and 7.70 ns at fast_hot
+(VDDC 3.0 V), a ratio of 1.08 (1.11 at 2.0 V), and it moves by at most 1.3%
+between VDDC 1.9 and 3.0 V. The unit's length sets the on-time at about
+2.4 ns per um; 2.22 um was kept because the rows hold with it: VCR 0.893 at
+fast_hot and 3.3 V, and 1.64% reverse charge at slow_cold and 2.2 V, of which
+1.46% comes after the current zero (``signoff sim`` of the steady bench at
+slow_cold and fast_hot). These cell figures come from benches/delay.sp run
+outside CI at each corner; the rows ontime and ontime_floor now hold it in CI.
+
+Two limits remain. The code step is 11.6% per LSB at typical and 3.0 V rather
+than 12%, because of that leftover unit share. At 1.2 V and slow_cold the
+capacitors are no longer inverted over the whole swing, so the on-time grows to
+10.4 ns (8.9 ns at 1.3 V, 8.3 ns at 1.5 V and 1.7 V), and the code step shrinks
+to 4.4%. The pulse still ends there and at 1.1 V.
+
+Comparator late at the lowest VDDC
+----------------------------------
+
+At 1.2 V VDDC and slow_cold the comparator's output rises 0.7 to 1.1 ns after
+the terminal crosses zero (benches/comparator.sp, lead_slow_ns and
+lead_fast_ns), before the latch and driver add theirs. This only happens during
+start-up, since VDDC is at least 1.7 V in operation, and it costs efficiency
+there, not function.
+
+Steady bench too costly and not settled
+---------------------------------------
+
+The multi-pass steady bench simulated 56 cycles, about 6 CPU minutes a run, and
+with some 40 steady runs the whole CI could not fit 150 CPU minutes. Its
+records also failed the stricter settling check at typical, with 10.9 mV
+(3.3 V) and 11.9 mV (2.2 V) of VOUT still to go, because the precharge came from
+quarter-capacitor passes. ngspice's cost here is set by time points, about 700
+a cycle, and 84% of each is device evaluation. A looser maximum step, a looser
+reltol and the KLU solver did not help (KLU was slower).
+
+The bench is now one 23-cycle transient that is stopped and resumed. It starts
+with the tank at its zero crossing, where both terminals sit at VOUT, with the
+coil current of the loaded tank. Our first try put both terminals at VOUT/2,
+where both PMOS devices conduct and short the tank. At the third, seventh and
+eleventh cycle the output is stepped by a one-cycle charge to the last cycle's
+VCR times the row's amplitude, and the EMF is set for the input power that
+output needs, through the tank, scaled from the second correction on by what
+the last EMF gave. An earlier version that set the first EMF from the
+measured input resistance alone went 1% low, because the control's own start
+still loaded the tank at the third cycle. The last ten cycles are measured. On
+the first cut's circuit at typical, the record is within 0.04% of the row's
+amplitude with 0.9 mV (3.3 V) and 0.3 mV (2.2 V) still to go, and PCE, VCR and
+reverse charge agree with the old bench within 0.01 point, 0.0006 and 0.01
+point (decks run outside CI). A version with two
+corrections and 21 cycles left 2.4 mV to go at 3.3 V, and a 0.5 ns maximum step
+or trtol of 12 (15 to 26% less CPU) left 2 to 3.5 mV, with reverse charge moved
+by up to 0.14 point, so neither was taken. Each run costs about 3.5 CPU minutes.
+
+The output's time constant in the settling check is C_L (R_L || R_S) with
+R_S = 1 kohm. A load step at typical, with the EMF held, gave R_S of 640 ohm at
+3.3 V and 621 ohm at 2.2 V, and the output settled about 1.3 times slower than
+that predicts, so 1 kohm covers both with some margin for the corners, which
+were not measured.
+
+Device voltage of the control
+-----------------------------
+
+Wherever a control node follows the terminal, the device between it and VDDC
+sees VDDC plus the terminal's undershoot. At 3.3 V peak (VDDC 3.0 V, terminal
+from -0.3 to 3.2 V) the comparator's MPA sees 3.26 V gate-source and MP2 and
+MPK 3.26 V drain-source once it fires, MN2 3.30 V drain-source while disabled,
+and MN2's gate-source 3.20 V with vg now grounded and the terminal high.
+rearm_sense's inverter input follows the terminal to VDDC + 0.2 V, so MN1, MPF
+and MNS see up to 3.20 V. All are above the 3.0 V that the model card gives for
+sg13_hv, by up to 0.3 V, at the top of the amplitude range only. These come
+from runs of each cell alone outside CI; no bench figure prints them.
+
+Planted fault no longer caught
+------------------------------
+
+The first CI run with the new steady bench did not catch the planted fault
+(channel N held reset). With one switch dead the differential voltage is
+lopsided, +3.346 V against -3.258 V, and the bench had aimed at half the
+peak-to-peak value while the measurement, as the plan defines it, takes the
+larger peak, so the record was rejected as 1.4% off its amplitude. The bench
+now aims at the larger peak, as the first-cut bench did. The broken circuit
+then still had 7.9 mV to go after 23 cycles, because the corrections assume a
+working rectifier. A rejected record gives the row no value, which is no
+catch, while the plan counts a switch that does not fire as a circuit failure
+and not as a bad record. The measurement therefore gives the pulse figures
+(missed_pulses and both_on_ns) of an unsettled record with missed pulses, and
+no others, and says why. The function rows then fail on a value, every other
+row on that run still fails for want of one, and a record with every pulse in
+place is rejected as before (pytest
+test_dead_switch_reported_from_an_unsettled_record).
+
+CI over its CPU budget
 ----------------------
 
-At fast_hot (ff, 85 C), 3.3 V and 1 kohm the steady run gives VCR 0.873 against
-the 0.88 limit. The on-time at 3'b100 is about 11% shorter at ff and 85 C than at
-typical, and the conduction window (7.3 ns of switch current) shows the switch
-opening well before the current zero, so the rest of the half cycle runs through
-the tank capacitor. A longer default on-time would cost reverse charge at
-slow_cold, 2.2 V, where the late part is already 2.7% of the forward charge. An
-on-time that tracks the conduction window, or a smaller spread of the delay
-cell over process and temperature, is needed; neither is built yet.
+The whole CI must stay within 150 CPU minutes so that a 2-core machine
+finishes inside CI's 120 minutes. The first CI run of this design took
+218.9 CPU minutes (32.5 minutes on 8 cores). It makes 41 steady runs (six at
+the corners, 32 mismatch samples, one for the planted fault and two at the
+crossings) of about 3.4 CPU minutes each, and three start-up runs of about 22
+minutes each. The rest, about 14 minutes, goes to the block benches, the
+netlists and the tests. The cost is set by about 700 time points per cycle on
+232 PSP transistors, and 84% of each point is device evaluation. What was
+tried, at 3.3 V and 1 kohm unless stated:
+
+- Fewer steady cycles: the multi-pass bench (56 cycles) became one corrected
+  run of 23 cycles, which is the main saving. 21 cycles left up to 2.4 mV still
+  to go, too close to the 5 mV acceptance, and the specification asks for
+  about thirty.
+- A 0.5 ns maximum step (9% less) left 2 mV to go where 0.2 ns left 0.2 mV, so
+  it was not taken.
+- trtol of 12 with the 0.2 ns step took about 10% off a steady run, with PCE
+  within 0.005 point, VCR within 0.0003 and reverse charge within 0.03 point
+  at fast_hot, and the delay cell's on-times unchanged. It is now set in every
+  configuration. With the 0.5 ns step it saved 26% but left 3.5 mV to go and
+  moved reverse charge by up to 0.14 point.
+- Trapezoidal integration saved 15% but moved reverse charge from 0.37% to
+  0.51% through ringing in the switch current. KLU was slower than the default
+  solver, and bypass and looser vntol or abstol changed nothing.
+- A start-up run of 12 us fails the 0.5% settling of its final output at
+  slow_cold (0.53%), and 13 us reads t90 0.15 us short, so it stays at 15 us.
+
+The final CI run, of commit d294dd7 with trtol 12, took 199.1 CPU minutes
+(30.3 minutes on 8 cores), still over the budget, which stands on the pending
+list. A leaner control (the two latches of a channel are 40 of its 109
+transistors) or fewer steady runs in CI would be needed; the samples, corners
+and rows are not cut.
+
+The delay bench's operating point
+---------------------------------
+
+signoff notes that the delay bench's operating point converged only through
+ngspice's transient fallback, which can leave latches unsettled. The bench
+resets both latches through their pins before the first pulse and measures
+the second, so its figures do not depend on that start.

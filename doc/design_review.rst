@@ -5,9 +5,10 @@ The plan was reviewed twice before and during the first transistor design. Both
 reviews worked concrete cases through the plan by hand (headroom, ranges, timing
 at the worst corner, simulation cost) and reported only faults that could be
 shown with a failing case. The table keeps each case, what was changed, and the
-run or test that now covers it. Status is as of the first whole-circuit
-transistor run (runs named in the last column are the ``signoff`` runs of
-``signoff/cumulus.toml`` unless stated).
+run or test that now covers it. The first cut of the circuit was reviewed in
+turn, and the plan's revision after it once more, and their findings follow in
+two more tables. Statuses are as of the whole CI run named in the README, on
+the schematic, unless a row names another run.
 
 First review
 ------------
@@ -30,7 +31,7 @@ First review
        delay cell is starved from the bias mirror alone and senses its ramp
        with an NMOS threshold. The gate must fall between the current peak
        plus 0.5 ns and the current zero minus 1 ns.
-     - steady at both points: window_ns, off_margin_ns, reverse_pct. Window 8.5 ns at 3.3 V and 9.0 ns at 2.2 V at typical (switch current); reverse charge at most 3.2% over the corners (slow_cold, 2.2 V, 2.7% of it late). The on-time at 3'b100 was lengthened to about 8.5 ns of gate pulse; see the design notes.
+     - steady at both points: window_ns, off_margin_ns, reverse_pct. Window 8.5 to 9.7 ns over the corners and both points; reverse charge at most 1.56% in the worst cycle (slow_cold, 2.2 V, 1.38% of it late). The on-time now tracks the corners (findings 17 and 21).
    * - 2
      - The falling terminal slews at the full differential rate (about
        0.12 V/ns at 3.3 V), so an offset of 0.15 to 0.25 V buys only 1.2 to
@@ -38,7 +39,7 @@ First review
      - costs PCE and VCR margin
      - The offset is budgeted as a time lead at each amplitude, and the
        trip-to-gate delay over VDDC from 1.9 to 3.0 V.
-     - steady: close_ns. close_ns from -0.28 to +0.12 ns over the corners and both points.
+     - steady: close_ns. close_ns from -0.37 to +0.42 ns over the corners and both points.
    * - 3
      - Closing early discharges the output through both devices (about
        S dt^2 / 2R, 3 to 4.5% of the forward charge for 1 ns early), and no
@@ -47,7 +48,7 @@ First review
      - One-sided target: close 0 to 1 ns after the crossing at fast_hot,
        3.3 V, later elsewhere. reverse_pct is split into an early and a late
        part.
-     - steady: reverse_early_pct, reverse_late_pct, close_ns. close_ns is at most 0.28 ns early (typical, 2.2 V), and the early part of reverse_pct is at most 0.76%.
+     - steady: reverse_early_pct, reverse_late_pct, close_ns. close_ns is at most 0.37 ns early (fast_hot, 2.2 V), and the early part of the worst cycle is at most 1.14%.
    * - 4
      - With 5 and 6 ohm switches the output at 3.3 V and 1 kohm reaches 3.04
        to 3.13 V, above the 3.0 V output limit, and the old vmax figure read the
@@ -55,7 +56,7 @@ First review
      - breaks the output range
      - The NMOS plus PMOS path is sized for about 21 ohm. vout_max is a locked
        row. vds_max_v and vgd_max_v are printed.
-     - steady at 3.3 V: vout_v (row vout_max), vds_max_v, vgd_max_v. vout_max met, at most 2.965 V (slow_cold). vgd_max_v reaches 3.31 V and vds_max_v 3.18 V, above the model card's 3.0 V, as the plan expected.
+     - steady at 3.3 V: vout_v (row vout_max), vds_max_v, vgd_max_v. vout_max met, at most 2.963 V (typical). The pair's gate-drain reaches 3.30 V and the switch's drain 3.16 V, above the model card's 3.0 V, as the plan expected.
    * - 5
      - One EMF correction after 15 cycles does not converge, because the output
        settles over 20 to 40 cycles. Rows were judged at the wrong amplitude.
@@ -65,7 +66,7 @@ First review
        the load capacitor. The measurement fails a record whose amplitude is
        more than 1% off or whose output drifts by more than 0.5%.
      - pytest (test_off_amplitude_fails, test_drifting_output_fails), steady
-       started 0.7 and 1.3 times off. Both pytest cases pass. Started 0.7 and 1.3 times off at typical, 3.3 V, the record's amplitude came out 3.316 V and 3.296 V, with 7.7 and -2.5 mV of drift (design notes).
+       started 0.7 and 1.3 times off. Both pytest cases pass. The passes have since been replaced by one corrected run (design notes), and every steady record of the CI run was within 1% of its amplitude with at most 1.7 mV still to go.
    * - 6
      - A latch that powers up set holds a switch on while the bias is off, and
        VOUT settles below what the bias needs.
@@ -73,7 +74,7 @@ First review
      - Bias-good from a mirrored copy of IBIAS holds every latch reset and so
        every driver low. The latch is reset-dominant.
      - start-up run with the pulse latch forced set and VOUT from 0.9 V.
-       Run once at typical, outside CI: the gates rose to 0.56 V for 5 ns and bias-good then held them low; the run ended at 2.04 V with no missed pulse. Not yet run at the other corners.
+       Run at all three corners outside CI (``make review``): the runs end at 2.002 to 2.008 V with no missed pulse, after the forced-set gates rise to at most 0.84 V for about 5 ns (design notes).
    * - 7
      - A channel that never fires passes every 2.2 V row, because the other
        side alone gives VCR 0.87 to 0.93 and the dead switch's reverse charge is
@@ -82,7 +83,7 @@ First review
      - Locked row function_2v2. A switch with almost no forward charge is
        reported as 100% reverse charge with its missed pulses.
      - row function_2v2; pytest test_dead_switch; the planted fault
-       ``tests/faults/dead_channel.patch``. function_2v2 met at every corner; the dead-switch test passes; the planted fault is caught by function_typical.
+       ``tests/faults/dead_channel.patch``. function_2v2 met at every corner; the dead-switch tests pass; the planted fault is caught by function_typical.
    * - 8
      - A start-up run with its own steady pass costs about 5.5 steady runs and
        queued behind the steady rows, so CI would take about 43 minutes on 8
@@ -90,7 +91,7 @@ First review
      - misses the 30-minute aim
      - Start-up is one 15 us run that takes its final value from its own last
        ten cycles. Limits are by cycle count. Long rows are listed first.
-     - CI time on 8 cores. Not met: a whole .ci/run on a fresh clone took 50 minutes on 8 cores (cumulus.toml 44 minutes, of which 40 in its benches and 4 in the planted fault; crossings.toml 5 minutes), within the 120-minute limit but over the 30-minute aim. Steady runs take about 6 minutes each alone and 10 to 13 under full load; the bench limits are 30 minutes for steady and 40 for startup.
+     - CI time. Not met: the whole .ci/run of commit d294dd7 on a fresh clone took 199.1 CPU minutes (user plus system) and 30.3 minutes on 8 cores, against the 150 CPU minutes that keep a 2-core machine inside CI's 120 minutes. The steady bench is now one corrected run of 23 cycles (56 before) and every configuration runs with trtol 12; the 41 steady runs and three start-up runs still dominate (design notes, CI over its CPU budget), and the budget stands on the pending list. The first CI run of this design, before trtol, took 218.9 CPU minutes.
 
 Second review
 -------------
@@ -115,7 +116,7 @@ Second review
        the project's own hold them: startup_final (at least 1.76 V, the
        output that VCR 0.80 implies) and startup_function (no missed pulse in
        the last ten cycles).
-     - rows startup_final, startup_function. The case held. The first comparator did not work below about 1.6 V VDDC; it now fires from 1.3 V. At slow_cold the run still stalls at 1.299 V with 21 missed or extra pulses, now caused by re-arming after an early opening, and both rows are pending.
+     - rows startup_final, startup_function. The case held in the first cut (a stall at 1.299 V at slow_cold). Both rows are now met at every corner, the final output at least 2.006 V (finding 14).
    * - 10
      - One fixed path resistance cannot hold VCR 0.88 at slow_hot and VOUT
        3.0 V at fast_cold: the spread of the path resistance is about 2:1.
@@ -123,7 +124,7 @@ Second review
      - Not built yet: size the path for slow_hot and add an output limiter that
        shortens the on-time near 3.0 V. The crossing corners slow_hot and
        fast_cold are run by ``signoff/crossings.toml``.
-     - signoff/crossings.toml rows. The case held: VCR 0.860 at slow_hot and VOUT 3.025 V at fast_cold. Both rows are pending, with the limiter.
+     - signoff/crossings.toml rows. The case holds: VCR 0.872 at slow_hot and VOUT 3.016 V at fast_cold. Both rows are pending, with the output regulator.
    * - 11
      - The extracted-channel rows would run with ideal wires between the
        channel's cells if the layout keys went to the leaf cells, while the
@@ -141,11 +142,139 @@ Second review
        enable and gates the pulse latch's set input. The cell rearm_sense sets
        it when the terminal is back above about 1 V, and the delay output resets
        it.
-     - rows function, function_2v2. Built as described; function, function_2v2 and function_typical met at every corner.
+     - rows function, function_2v2. Built as described; function, function_2v2 and function_typical met at every corner; the arm latch is now set by the re-arm sense near VDDC (finding 14).
    * - 13
      - Mismatch is judged only at 3.3 V, where an offset error moves closing by
        the least. At 2.2 V the same 28 mV moves it three times as far.
      - sample above 8% passes
      - A second mismatch row of the project's own, reverse_mismatch_2v2, with
        the same 8% limit and 16 samples at 2.2 V and 2 kohm.
-     - row reverse_mismatch_2v2. Met: worst sample 1.89% (3.3 V row: 0.60%).
+     - row reverse_mismatch_2v2. Met: worst sample 1.08% (3.3 V row: 0.42%).
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was read as at a design review: its netlists, benches,
+measurement code and the records of its whole sign-off run, with a few runs of
+single blocks. Findings continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - 14
+     - Start-up at slow_cold, 2.2 V, 2 kohm stalls at 1.30 V. rearm_sense
+       releases only through a PMOS whose gate cannot fall below a threshold,
+       so below about 1.5 V VDDC it stays set; a re-armed comparator fires at
+       once because its inner node is left high; both switch gates were high
+       together for 128 ns, which shorts VOUT through the PMOS pair.
+     - fails startup at slow_cold; a dip of VOUT would lock the same state
+     - Re-arm from the channel's own terminal near VDDC, at full swing from
+       1.2 V VDDC; the comparator cleared while disabled; an interlock through
+       gate_on and other_on; a bias-good that waits for the bias to be whole.
+     - rows startup_final, startup_function, startup_both_on, both_on,
+       both_on_2v2 at every corner; rearm_sense alone at ss, -20 C and 1.2, 1.5,
+       1.8 V (design notes); benches/review dip.sp and latched.sp. Met: the start-up runs end at 2.006 V or more with no missed pulse, and both gates are never above 0.4 V together in any steady or start-up run.
+   * - 15
+     - The steady record is accepted with up to 0.5% of drift while the output
+       still has several times that to go; vout_v is not scaled to the row's
+       amplitude; reverse_pct is a ten-cycle total, so one cycle at 30% among
+       nine at 0.3% reads 3.3%.
+     - vout_max, VCR and reverse rows can pass a failing die
+     - The settled output is the last cycle's mean plus the slope of the cycle
+       means times C_L (R_L || 1 kohm), and a record with more than 5 mV still
+       to go fails; vout_v is the settled VCR times the row's amplitude;
+       reverse_pct is the worst single cycle of either switch.
+     - pytest: one bad cycle among nine good in both switches and at two
+       places, an exponential approach over 20 noise seeds (2 mV passes, 10 mV
+       fails), an amplitude 0.8% off leaves vout_v within 1 mV. All pass.
+   * - 16
+     - Three fingers are narrower than the kit's 0.30 um: the comparator's MN1
+       (0.2 um, the offset's reference), MNA (0.15 um) and rearm_sense's MPR
+       (0.15 um).
+     - blocks the drawn channel; the offset rests on a model outside its range
+     - Legal widths with W/L kept, then the offset re-centred through MN2.
+     - the comparator's trip point at typical before and after (design notes:
+       0.316 V, 0.374 V with the fingers widened, 0.315 V re-centred, at 3.0 V);
+       close_ns at both points. Every sg13_hv finger in xschem/ is now at least
+       0.30 um wide.
+   * - 17
+     - The delay cell at 3'b100 spans 6.46 to 9.34 ns over the corners, a ratio
+       of 1.45, so VCR at fast_hot is 0.873 while slow_cold at 2.2 V runs past
+       the current zero.
+     - fails vcr_3v3 at fast_hot
+     - NMOS inversion capacitors in place of MIM, which follow the sensing
+       threshold's corner, and a long sensing PMOS.
+     - rows ontime and ontime_floor (benches/delay.sp) at every corner, vcr_3v3
+       and reverse_2v2. Ratio 1.08 at 3.0 V (design notes). Met: 7.68 to 8.31 ns over the corners; vcr_3v3 0.893 at fast_hot; reverse_2v2 1.56% at slow_cold.
+   * - 18
+     - The switch's gate-drain and the PMOS pair's source-drain voltages are
+       not printed.
+     - device stress unreported
+     - The steady bench prints switch_vds_max_v, switch_vgd_max_v,
+       pair_vds_max_v and pair_vgd_max_v.
+     - steady figures, in the README. At 3.3 V peak the switch's drain and gate-drain reach 3.16 V, the pair's source-drain 3.16 V and its gate-drain 3.30 V.
+
+Minor findings of this review: the disabled comparator's crowbar current
+(fixed with the clearing, 55 uW against 229 uW for the comparator alone); the
+switch gates at 0.25 to 0.5 V early in start-up (a 200 kohm pull-down on each
+gate); the comparator-to-latch wire load, which stays an estimate until the
+channel is drawn. Bias-good's threshold, which scaled with VDDC, now follows
+the bias's own headroom.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - 19
+     - Arming each channel from the other channel's pulse never starts, since
+       bias-good releases both arm latches reset.
+     - every function row, start-up
+     - Re-arm from the channel's own terminal only.
+     - start-up and function rows at every corner. Built so; met.
+   * - 20
+     - Between the control's floor and the passive output, a pulse has no
+       working end, so start-up cycles near the passive level.
+     - startup, recovery from dips
+     - Every control cell works from 1.2 V VDDC at slow_cold; bias-good waits
+       for VDDC to stand about 0.1 V above vbn (1.21 V rising, 1.14 V falling
+       at slow_cold), below the passive output there.
+     - benches/delay.sp at 1.2, 1.3, 1.5 and 1.7 V at slow_cold (design
+       notes), benches/comparator.sp and rearm.sp at 1.2 V, startup rows.
+       Met: start-up rows at every corner.
+   * - 21
+     - The old gate-fall band with a spread of +-8% cannot hold VCR 0.88 at
+       fast_hot; the process part alone is about +-7.6%.
+     - vcr_3v3 at fast_hot
+     - The on-time set by the rows, with the process and capacitor spread
+       cancelled, not only temperature.
+     - vcr_3v3, reverse_2v2, ontime. Met.
+   * - 22
+     - Fitting the output's time constant within ten cycles is ill-conditioned;
+       the same record can pass or fail.
+     - spurious fails or passes in every steady row
+     - The time constant is never fitted; it comes from C_L and the
+       resistances, and the steady bench steps the output to its settled value
+       before the record.
+     - pytest on synthetic approaches with noise over 20 seeds; settle_mv in
+       every steady run. Met: every steady record of the CI run had at most 1.7 mV still to go.
+   * - 23
+     - The channel's ports leave no way to cross-wire the interlock, so it would
+       sit outside the drawn channel.
+     - function and start-up on the extracted channel
+     - gate_on (out) and other_on (in) on the channel, cross-wired in
+       cumulus_rectifier, in the README's table.
+     - both_on rows; the channel's pins in the README. Built.

@@ -20,38 +20,47 @@ The power stage is a cross-coupled PMOS pair with two NMOS active diodes. Each N
    |   |                 |      +--> delay_cell (DLY[2:0]) --+       |
    |   +------ arm latch <-- rearm_sense (terminal back up)  |       |
    |              ^ reset <--------- end of on-time ---------+       |
+   |   interlock: no closing while the other channel's gate is high  |
    +------------------------------------------------------------------+
    IBIAS -> bias_mirror -> VBN, bias-good        VDDC (tied to VOUT) feeds all control
 ```
 
-In each half cycle one terminal is pulled low. Its comparator trips at the built-in offset and sets the pulse latch, whose output starts the delay cell and, through the three-stage driver, closes the NMOS switch. After the on-time the delay cell resets the pulse latch and the arm latch. The arm latch holds the comparator disabled, with its bias cut, until rearm_sense sees the terminal back above about 1 V, so each switch fires once a cycle. A bias-good signal from the bias mirror holds every latch reset, and so every switch open, until IBIAS flows. From 0 V the rectifier starts passively through the PMOS pair and the switches' drain junctions, and the control takes over once VOUT is about 1.2 V.
+In each half cycle one terminal is pulled low. Its comparator trips at the built-in offset and sets the pulse latch, whose output starts the delay cell and, through the three-stage driver, closes the NMOS switch. After the on-time the delay cell resets the pulse latch and the arm latch. The arm latch holds the comparator disabled, with its bias cut and its inner nodes cleared, until rearm_sense sees the channel's own terminal back within about 0.25 V of VDDC, where the PMOS pair clamps the idle terminal. A terminal that bounces after an early opening stays far below that level, so each switch fires once a cycle. The interlock lets the pulse latch set only while the other channel's gate_on is low, and raises this channel's gate_on from the moment its own pulse latch sets until its gate is back below an NMOS threshold, so the two switches are never on together.
+
+From 0 V the rectifier starts passively through the PMOS pair and the switches' drain junctions. A 200 kohm resistor holds each switch gate at its source while VDDC is too low to drive it. Bias-good holds every latch reset until IBIAS flows and VDDC stands about 0.1 V above the bias line, so that a source feeding IBIAS from VDDC delivers it in full (1.21 V rising and 1.14 V falling at ss and -20 C, 1.04 V rising at ff and 85 C). That lies below the passive output at the slowest corner (about 1.47 V), so the control takes over only where every cell works.
 
 ## Results
 
-Every figure here comes from the schematic (transistors with the kit's junction areas and estimated wire loads, no layout yet), from one `signoff run signoff/cumulus.toml` of this design, and for the crossings from `signoff run signoff/crossings.toml`. Worst means the worst value over the corners typical (tt, 25 C), slow_cold (ss, -20 C) and fast_hot (ff, 85 C), or over the 16 mismatch samples at typical.
+Every figure here comes from the schematic (transistors with the kit's junction areas and estimated wire loads, no layout yet), from the whole CI run of commit d294dd7 on a fresh clone: `signoff run` of `signoff/cumulus.toml` and of `signoff/crossings.toml`. Worst is the worst over the corners typical (tt, 25 C), slow_cold (ss, -20 C) and fast_hot (ff, 85 C), over the 16 mismatch samples at typical, or over the crossings slow_hot (ss, 85 C) and fast_cold (ff, -20 C).
 
 | Row | Limit | Worst | At | Typical | Status |
 |---|---|---|---|---|---|
-| PCE, 3.3 V peak, 1 kohm | at least 75% | 84.1% | fast_hot | 86.3% | met |
-| VCR, 3.3 V peak, 1 kohm | at least 0.88 | 0.873 | fast_hot | 0.893 | missed, pending |
-| VCR, 2.2 V peak, 2 kohm | at least 0.80 | 0.908 | fast_hot | 0.919 | met |
-| Reverse charge, 3.3 V peak, 1 kohm | at most 5% | 0.25% | typical | 0.25% | met |
-| Reverse charge, 2.2 V peak, 2 kohm | at most 5% | 3.2% | slow_cold | 0.76% | met |
-| Reverse charge, worst of 16 mismatch samples, 3.3 V | at most 8% | 0.60% | sample 7 | | met |
-| Reverse charge, worst of 16 mismatch samples, 2.2 V | at most 8% | 1.89% | sample 7 | | met |
-| Output voltage, 3.3 V peak, 1 kohm | at most 3.0 V | 2.965 V | slow_cold | 2.956 V | met |
-| Control power, 3.3 V peak, 1 kohm | at most 1.4 mW | | | 0.466 mW | met |
-| Start-up to 90%, 2.2 V peak, 2 kohm | at most 10 us | 7.12 us | typical | 7.12 us | met, but see below |
-| Final output of the start-up run | at least 1.76 V | 1.299 V | slow_cold | 2.033 V | missed, pending |
-| Missed pulses, steady runs | 0 | 0 | | 0 | met |
-| Missed pulses, end of the start-up run | 0 | 21 | slow_cold | 0 | missed, pending |
-| PCE stretch, typical | at least 82% | | | 86.3% | met |
-| VCR stretch, 2.2 V peak | at least 0.85 | 0.908 | fast_hot | 0.919 | met |
-| VCR at the crossings, 3.3 V peak | at least 0.88 | 0.860 | slow_hot | | missed, pending |
-| Output voltage at the crossings, 3.3 V peak | at most 3.0 V | 3.025 V | fast_cold | | missed, pending |
+| PCE, 3.3 V peak, 1 kohm | at least 75% | 86.8% | fast_hot | 87.4% | met |
+| VCR, 3.3 V peak, 1 kohm | at least 0.88 | 0.893 | fast_hot | 0.898 | met |
+| VCR, 2.2 V peak, 2 kohm | at least 0.80 | 0.917 | fast_hot | 0.920 | met |
+| Reverse charge, worst cycle, 3.3 V peak, 1 kohm | at most 5% | 0.39% | fast_hot | 0.24% | met |
+| Reverse charge, worst cycle, 2.2 V peak, 2 kohm | at most 5% | 1.56% | slow_cold | 0.58% | met |
+| Reverse charge, worst of 16 mismatch samples, 3.3 V | at most 8% | 0.42% | sample 6 | | met |
+| Reverse charge, worst of 16 mismatch samples, 2.2 V | at most 8% | 1.08% | sample 6 | | met |
+| Output voltage, 3.3 V peak, 1 kohm | at most 3.0 V | 2.963 V | typical | 2.963 V | met |
+| Control power, 3.3 V peak, 1 kohm | at most 1.4 mW | | | 0.399 mW | met |
+| Start-up to 90%, 2.2 V peak, 2 kohm | at most 10 us | 7.64 us | slow_cold | 6.97 us | met |
+| Final output of the start-up run | at least 1.76 V | 2.006 V | fast_hot | 2.012 V | met |
+| Missed pulses, steady and start-up runs | 0 | 0 | | 0 | met |
+| Both switch gates above 0.4 V together, steady and start-up runs | 0 ns | 0 | | 0 | met |
+| Delay-cell on-time at 3'b100, VDDC 3.0 V | 7.4 to 8.8 ns | 7.68 to 8.31 ns | fast_hot, slow_cold | 8.00 ns | met |
+| Delay-cell on-time at 3'b100, VDDC 1.2 V | at most 12 ns | 10.41 ns | slow_cold | 8.90 ns | met |
+| PCE stretch, typical | at least 82% | | | 87.4% | met |
+| VCR stretch, 2.2 V peak | at least 0.85 | 0.917 | fast_hot | 0.920 | met |
+| VCR at the crossings, 3.3 V peak | at least 0.88 | 0.872 | slow_hot | | missed, pending |
+| Output voltage at the crossings, 3.3 V peak | at most 3.0 V | 3.016 V | fast_cold | | missed, pending |
+| Reverse charge, missed pulses and overlap at the crossings | 5%, 0, 0 ns | 0.70%, 0, 0 | fast_cold | | met |
+| Comparator, re-arm and on-time benches at the crossings | their rows | all met | | | met |
 | Model PCE against the transistors | at most 3 points | | | | not built, pending |
 
-At slow_cold the start-up run stalls near the passive output (1.3 V), so its t90 of 4.06 us is measured against that stalled value. The rows on the final output and on missed pulses catch it, and the design notes give the cause. The PMOS pair's gate-drain voltage reaches the whole differential amplitude (3.31 V at 3.3 V peak), and the open switch's drain reaches 3.18 V at slow_cold, both above the 3.0 V that the model card gives for sg13_hv. Two control devices also exceed it by a little while a switch conducts at 3.3 V peak, when its terminal undershoots to about -0.3 V: the first-stage PMOS gate of cg_comparator and the pass device of rearm_sense (gate at VDDC) each see about 3.2 to 3.3 V, which is VDDC plus that undershoot as read off the steady runs' waveforms; no figure of the bench measures it yet. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
+The device stress at 3.3 V peak, from the same run: the open switch's drain reaches 3.16 V and its gate-drain 3.16 V (slow_cold), the PMOS pair's source-drain 3.16 V (fast_hot), and its gate-drain the whole differential amplitude, 3.30 V, by construction. All are above the 3.0 V that the model card gives for sg13_hv. Control devices whose node follows a coil terminal see VDDC plus the terminal's undershoot, up to about 3.3 V (read off runs of the cells alone; no bench figure prints them). The design notes give the devices.
+
+The whole `.ci/run` of that commit took 199.1 CPU minutes (user plus system) and 30.3 minutes on 8 cores, over the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes; the design review (row 8) gives the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
 
 ## Ports
 
@@ -65,6 +74,17 @@ At slow_cold the start-up run stalls near the passive output (1.3 V), so its t90
 | IBIAS | input | Bias current, 10 uA sunk into the macro |
 | DLY[2:0] | input | On-time code, static, VDDC or GND; default 3'b100 |
 
+The channel cell (`spice/channel.sp`) is the block that will be drawn, and both instances are cross-wired through two pins of their own:
+
+| Channel pin | Direction | Description |
+|---|---|---|
+| ac | inout | The channel's coil terminal |
+| vddc, gnd, pgnd | supply | Control supply and ground, switch source |
+| vbn, bgood | input | Bias line and bias-good from bias_mirror |
+| dly2, dly1, dly0 | input | On-time code |
+| gate_on | output | High while this channel's pulse latch is set or its switch gate is above an NMOS threshold |
+| other_on | input | The other channel's gate_on; while it is high, this channel's pulse latch cannot set |
+
 ## Getting started
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, GNU make, Python 3.11 and `signoff`, the sign-off command installed on the project's machines. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
@@ -76,7 +96,7 @@ make rectify    # netlists, then the steady bench at typical: prints PCE, VCR an
 make test       # what CI runs: netlists, pytest, and signoff run on each configuration in signoff/
 ```
 
-`make` creates the Python environment (numpy, scipy, matplotlib, pytest) in `build/venv` on first use, and `.ci/run` checks the tools and then calls `make test`.
+`make` creates the Python environment (numpy, scipy, matplotlib, pytest) in `build/venv` on first use, and `.ci/run` checks the tools and then calls `make test`. `make review` runs the review's start-up cases outside CI (`benches/review/`).
 
 ## Layout of the repository
 
@@ -84,8 +104,8 @@ make test       # what CI runs: netlists, pytest, and signoff run on each config
 |---|---|
 | `xschem/` | leaf cells, one block a schematic |
 | `spice/` | hand-written levels above them: `channel.sp`, `cumulus_rectifier.sp` |
-| `benches/` | ngspice decks: `steady.sp`, `startup.sp` |
-| `cumulus/measure.py` | measurement of PCE, VCR, reverse charge and timing from a bench record |
+| `benches/` | ngspice decks: `steady.sp`, `startup.sp`, and the block benches `delay.sp`, `comparator.sp`, `rearm.sp`; `review/` holds runs made outside CI |
+| `cumulus/measure.py` | measurement of PCE, VCR, reverse charge, settling, timing and device stress from a bench record |
 | `tests/` | pytest tests of the measurement, and `tests/faults/` with the planted faults |
 | `signoff/` | `cumulus.toml` (the locked rows and the project's own), `crossings.toml`, `pending` |
 | `doc/` | `design_review.rst`, `design_notes.rst` |
@@ -94,6 +114,8 @@ make test       # what CI runs: netlists, pytest, and signoff run on each config
 
 The bench drives a 250 nH coil with 1.78 ohm in series from a sinusoidal EMF, with 551 pF across the coil terminals, and loads VOUT with R_L and 4.7 nF with 50 mohm in series. VDDC is tied to VOUT, IBIAS is 10 uA from VOUT through a source that stops conducting below 0.2 V across it, and the code pins are tied through 1 kohm. Zero-volt sources measure the pin currents.
 
-`steady` finds the EMF that gives the row's amplitude by three correction passes (16, 12 and 12 cycles) and then records the last ten of 16 cycles, 56 cycles in all. `cumulus.measure` fails the run when the amplitude is more than 1% off, when VOUT moves more than 0.5% across the measured cycles, or when the record is truncated or garbled. `startup` is one 15 us run from 0 V, and its final output is the mean of its last ten cycles.
+`steady` is one 23-cycle transient. It starts with the tank at its zero crossing (both terminals at VOUT, the coil current of the loaded tank) and the output precharged, with the EMF taken from the loaded tank. At the third, seventh and eleventh cycle the run is stopped and corrected: the output gets a one-cycle charge step to the last cycle's VCR times the row's amplitude, and the EMF is set for the input power that this output needs, through the tank, scaled from the second correction on by what the last EMF really gave. The last ten cycles are measured. `cumulus.measure` fails the record when the amplitude is more than 1% off, when VOUT moves more than 0.5% across the measured cycles, when VOUT is still more than 5 mV from its settled value (the slope of the cycle means times the output's time constant, C_L (R_L || 1 kohm), the source resistance bounded from a load step at typical that gave about 640 ohm), or when the record is truncated or garbled. `startup` is one 15 us run from 0 V, and its final output is the mean of its last ten cycles.
 
-PCE is the power into the load network over the power into AC_P and AC_N. Reverse charge is the charge each switch passes from AC to PGND over its forward charge, the worse of the two switches. A missed pulse is any cycle in which a switch gate does not rise exactly once.
+PCE is the power into the load network over the power into AC_P and AC_N. VCR is the settled output over the measured amplitude, and vout_v is that VCR times the row's amplitude. Reverse charge is the charge a switch passes from AC to PGND over its forward charge, in the worst single cycle of either switch. A missed pulse is any cycle in which a switch gate does not rise exactly once, and both_on_ns is the time both switch gates spend above 0.4 V together.
+
+Every run uses gear integration with reltol 1e-4 and trtol 12 (the design notes give why). The block benches run one cell with its real neighbours: `delay.sp` the delay cell fed from a bias_mirror and loaded by both latches, at every code, `comparator.sp` and `rearm.sp` their cells with a terminal driven through a source impedance. On these benches the corner's vdd is VDDC.
