@@ -144,7 +144,7 @@ re-centred by narrowing the common-gate device MN2 from 3.6u to 1.7u. The
 final cell trips at 0.315, 0.286 and 0.171 V. We kept MN2 at L = 0.5 um:
 a version matched to MN1's length (4.5u/0.75u) gave the same trip point and
 spread but was 0.3 ns slower. These figures come from a DC sweep of the
-comparator alone, run outside CI and not kept; benches/comparator.sp now
+comparator alone, run outside CI and not kept. benches/comparator.sp now
 prints the trip level on a 1 mV/ns ramp, which reads 2 to 4 mV lower.
 
 Comparator fired on re-arm and drew a crowbar current
@@ -174,7 +174,7 @@ an early opening stays far below, so the bounce can no longer re-arm the
 channel. Run alone at ss and -20 C with terminal steps through 100 ohm, the
 rising threshold is 0.194, 0.217, 0.235 and 0.237 V below VDDC at 1.2, 1.3,
 1.5 and 1.8 V, the output swings rail to rail, and bounces to 0.8 V and to
-VDDC/2 move it by less than 30 uV (decks run outside CI; benches/rearm.sp
+VDDC/2 move it by less than 30 uV (decks run outside CI, and benches/rearm.sp
 repeats the 1.2 V and 3.0 V cases). Our first version tied the sense PMOS's
 body to its source, and the well's swing on the terminal then kicked the gate
 line up by more than 2 V, so that at 3.0 V the output did not rise for 35 ns.
@@ -230,11 +230,11 @@ VDDC, so it never inverts and adds only about 27% of a unit. The on-time at
 3'b100 is 8.02 ns at typical, 8.33 ns at slow_cold and 7.70 ns at fast_hot
 (VDDC 3.0 V), a ratio of 1.08 (1.11 at 2.0 V), and it moves by at most 1.3%
 between VDDC 1.9 and 3.0 V. The unit's length sets the on-time at about
-2.4 ns per um; 2.22 um was kept because the rows hold with it: VCR 0.893 at
+2.4 ns per um, and 2.22 um was kept because the rows hold with it (VCR 0.893 at
 fast_hot and 3.3 V, and 1.64% reverse charge at slow_cold and 2.2 V, of which
-1.46% comes after the current zero (``signoff sim`` of the steady bench at
+1.46% comes after the current zero, in ``signoff sim`` of the steady bench at
 slow_cold and fast_hot). These cell figures come from benches/delay.sp run
-outside CI at each corner; the rows ontime and ontime_floor now hold it in CI.
+outside CI at each corner, and the rows ontime and ontime_floor now hold it in CI.
 
 Two limits remain. The code step is 11.6% per LSB at typical and 3.0 V rather
 than 12%, because of that leftover unit share. At 1.2 V and slow_cold the
@@ -297,7 +297,7 @@ and MN2's gate-source 3.20 V with vg now grounded and the terminal high.
 rearm_sense's inverter input follows the terminal to VDDC + 0.2 V, so MN1, MPF
 and MNS see up to 3.20 V. All are above the 3.0 V that the model card gives for
 sg13_hv, by up to 0.3 V, at the top of the amplitude range only. These come
-from runs of each cell alone outside CI; no bench figure prints them.
+from runs of each cell alone outside CI, since no bench figure prints them.
 
 Planted fault no longer caught
 ------------------------------
@@ -351,7 +351,7 @@ tried, at 3.3 V and 1 kohm unless stated:
 The final CI run, of commit d294dd7 with trtol 12, took 199.1 CPU minutes
 (30.3 minutes on 8 cores), still over the budget, which stands on the pending
 list. A leaner control (the two latches of a channel are 40 of its 109
-transistors) or fewer steady runs in CI would be needed; the samples, corners
+transistors) or fewer steady runs in CI would be needed, since the samples, corners
 and rows are not cut.
 
 The delay bench's operating point

@@ -58,9 +58,9 @@ Every figure here comes from the schematic (transistors with the kit's junction 
 | Comparator, re-arm and on-time benches at the crossings | their rows | all met | | | met |
 | Model PCE against the transistors | at most 3 points | | | | not built, pending |
 
-The device stress at 3.3 V peak, from the same run: the open switch's drain reaches 3.16 V and its gate-drain 3.16 V (slow_cold), the PMOS pair's source-drain 3.16 V (fast_hot), and its gate-drain the whole differential amplitude, 3.30 V, by construction. All are above the 3.0 V that the model card gives for sg13_hv. Control devices whose node follows a coil terminal see VDDC plus the terminal's undershoot, up to about 3.3 V (read off runs of the cells alone; no bench figure prints them). The design notes give the devices.
+The device stress at 3.3 V peak, from the same run: the open switch's drain reaches 3.16 V and its gate-drain 3.16 V (slow_cold), the PMOS pair's source-drain 3.16 V (fast_hot), and its gate-drain the whole differential amplitude, 3.30 V, by construction. All are above the 3.0 V that the model card gives for sg13_hv. Control devices whose node follows a coil terminal see VDDC plus the terminal's undershoot, up to about 3.3 V (read off runs of the cells alone, since no bench figure prints them). The design notes give the devices.
 
-The whole `.ci/run` of that commit took 199.1 CPU minutes (user plus system) and 30.3 minutes on 8 cores, over the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes; the design review (row 8) gives the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
+The whole `.ci/run` of that commit took 199.1 CPU minutes (user plus system) and 30.3 minutes on 8 cores, over the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes. The design review (row 8) gives the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
 
 ## Ports
 
@@ -83,7 +83,7 @@ The channel cell (`spice/channel.sp`) is the block that will be drawn, and both 
 | vbn, bgood | input | Bias line and bias-good from bias_mirror |
 | dly2, dly1, dly0 | input | On-time code |
 | gate_on | output | High while this channel's pulse latch is set or its switch gate is above an NMOS threshold |
-| other_on | input | The other channel's gate_on; while it is high, this channel's pulse latch cannot set |
+| other_on | input | The other channel's gate_on, which keeps this channel's pulse latch from setting while high |
 
 ## Getting started
 
@@ -104,7 +104,7 @@ make test       # what CI runs: netlists, pytest, and signoff run on each config
 |---|---|
 | `xschem/` | leaf cells, one block a schematic |
 | `spice/` | hand-written levels above them: `channel.sp`, `cumulus_rectifier.sp` |
-| `benches/` | ngspice decks: `steady.sp`, `startup.sp`, and the block benches `delay.sp`, `comparator.sp`, `rearm.sp`; `review/` holds runs made outside CI |
+| `benches/` | ngspice decks: `steady.sp`, `startup.sp`, and the block benches `delay.sp`, `comparator.sp`, `rearm.sp`, and in `review/` the runs made outside CI |
 | `cumulus/measure.py` | measurement of PCE, VCR, reverse charge, settling, timing and device stress from a bench record |
 | `tests/` | pytest tests of the measurement, and `tests/faults/` with the planted faults |
 | `signoff/` | `cumulus.toml` (the locked rows and the project's own), `crossings.toml`, `pending` |
