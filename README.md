@@ -114,7 +114,7 @@ make test       # what CI runs: netlists, pytest, and signoff run on each config
 
 The bench drives a 250 nH coil with 1.78 ohm in series from a sinusoidal EMF, with 551 pF across the coil terminals, and loads VOUT with R_L and 4.7 nF with 50 mohm in series. VDDC is tied to VOUT, IBIAS is 10 uA from VOUT through a source that stops conducting below 0.2 V across it, and the code pins are tied through 1 kohm. Zero-volt sources measure the pin currents.
 
-`steady` is one 23-cycle transient. It starts with the tank at its zero crossing (both terminals at VOUT, the coil current of the loaded tank) and the output precharged, with the EMF taken from the loaded tank. At the third, seventh and eleventh cycle the run is stopped and corrected: the output gets a one-cycle charge step to the last cycle's VCR times the row's amplitude, and the EMF is set for the input power that this output needs, through the tank, scaled from the second correction on by what the last EMF really gave. The last ten cycles are measured. `cumulus.measure` fails the record when the amplitude is more than 1% off, when VOUT moves more than 0.5% across the measured cycles, when VOUT is still more than 5 mV from its settled value (the slope of the cycle means times the output's time constant, C_L (R_L || 1 kohm), the source resistance bounded from a load step at typical that gave about 640 ohm), or when the record is truncated or garbled. `startup` is one 15 us run from 0 V, and its final output is the mean of its last ten cycles.
+`steady` is one 23-cycle transient. It starts with the tank at its zero crossing (both terminals at VOUT, the coil current of the loaded tank) and the output precharged, with the EMF taken from the loaded tank. At the third, seventh and eleventh cycle the run is stopped and corrected: the output gets a one-cycle charge step to the last cycle's VCR times the row's amplitude, and the EMF is set for the input power that this output needs, through the tank, scaled from the second correction on by what the last EMF really gave. The last ten cycles are measured. `cumulus.measure` fails the record when the amplitude is more than 1% off, when VOUT moves more than 0.5% across the measured cycles, when VOUT is still more than 5 mV from its settled value (the slope of the cycle means times the output's time constant, C_L (R_L || 1 kohm), the source resistance bounded from a load step at typical that gave about 640 ohm), or when the record is truncated or garbled. A record in which a switch misses pulses is a failing circuit, which the bench need not settle, so if it fails those checks it still gives its pulse figures (and no others) for the function rows. `startup` is one 15 us run from 0 V, and its final output is the mean of its last ten cycles.
 
 PCE is the power into the load network over the power into AC_P and AC_N. VCR is the settled output over the measured amplitude, and vout_v is that VCR times the row's amplitude. Reverse charge is the charge a switch passes from AC to PGND over its forward charge, in the worst single cycle of either switch. A missed pulse is any cycle in which a switch gate does not rise exactly once, and both_on_ns is the time both switch gates spend above 0.4 V together.
 
