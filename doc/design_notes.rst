@@ -348,9 +348,11 @@ tried, at 3.3 V and 1 kohm unless stated:
 - A start-up run of 12 us fails the 0.5% settling of its final output at
   slow_cold (0.53%), and 13 us reads t90 0.15 us short, so it stays at 15 us.
 
-The final CI run, of commit d294dd7 with trtol 12, took 199.1 CPU minutes
-(30.3 minutes on 8 cores), still over the budget, which stands on the pending
-list. A leaner control (the two latches of a channel are 40 of its 109
+The CI run of commit d294dd7, with trtol 12, took 199.1 CPU minutes (30.3
+minutes on 8 cores), and a second run on commit b4af52e with the same
+simulations took 222.4 CPU minutes (33.3 minutes), so the saving of trtol is
+within the spread between runs. Both are over the budget, which stands on the
+pending list. A leaner control (the two latches of a channel are 40 of its 109
 transistors) or fewer steady runs in CI would be needed, since the samples, corners
 and rows are not cut.
 

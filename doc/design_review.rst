@@ -91,7 +91,7 @@ First review
      - misses the 30-minute aim
      - Start-up is one 15 us run that takes its final value from its own last
        ten cycles. Limits are by cycle count. Long rows are listed first.
-     - CI time. Not met: the whole .ci/run of commit d294dd7 on a fresh clone took 199.1 CPU minutes (user plus system) and 30.3 minutes on 8 cores, against the 150 CPU minutes that keep a 2-core machine inside CI's 120 minutes. The steady bench is now one corrected run of 23 cycles (56 before) and every configuration runs with trtol 12; the 41 steady runs and three start-up runs still dominate (design notes, CI over its CPU budget), and the budget stands on the pending list. The first CI run of this design, before trtol, took 218.9 CPU minutes.
+     - CI time. Not met: the whole .ci/run of commit d294dd7 on a fresh clone took 199.1 CPU minutes (user plus system) and 30.3 minutes on 8 cores, against the 150 CPU minutes that keep a 2-core machine inside CI's 120 minutes. A second run on commit b4af52e, with the same simulations and figures, took 222.4 CPU minutes and 33.3 minutes, so the figure varies by about a tenth from run to run. The steady bench is now one corrected run of 23 cycles (56 before) and every configuration runs with trtol 12; the 41 steady runs and three start-up runs still dominate (design notes, CI over its CPU budget), and the budget stands on the pending list. The first CI run of this design, before trtol, took 218.9 CPU minutes.
 
 Second review
 -------------

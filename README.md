@@ -60,7 +60,7 @@ Every figure here comes from the schematic (transistors with the kit's junction 
 
 The device stress at 3.3 V peak, from the same run: the open switch's drain reaches 3.16 V and its gate-drain 3.16 V (slow_cold), the PMOS pair's source-drain 3.16 V (fast_hot), and its gate-drain the whole differential amplitude, 3.30 V, by construction. All are above the 3.0 V that the model card gives for sg13_hv. Control devices whose node follows a coil terminal see VDDC plus the terminal's undershoot, up to about 3.3 V (read off runs of the cells alone, since no bench figure prints them). The design notes give the devices.
 
-The whole `.ci/run` of that commit took 199.1 CPU minutes (user plus system) and 30.3 minutes on 8 cores, over the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes. The design review (row 8) gives the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
+The whole `.ci/run` of that commit took 199.1 CPU minutes (user plus system) and 30.3 minutes on 8 cores, and a second run on commit b4af52e, with the same simulations and the same figures, took 222.4 CPU minutes and 33.3 minutes, over the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes. The design review (row 8) gives the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
 
 ## Ports
 
