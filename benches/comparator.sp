@@ -16,7 +16,7 @@ Vvddc vddc 0 {vdd}
 
 * bias source from VDDC, out of compliance below 0.2 V
 Bbias vddc ibias I = 10u*(1 - exp(-max(v(vddc, ibias), 0)/0.05))
-xbias ibias vbn bgood vddc 0 bias_mirror
+xbias ibias vbn bgood bgoodb vddc 0 bias_mirror
 
 * terminal through 100 ohm
 * First a 1 mV/ns ramp from 0.45 V to 0.05 V, which gives the static trip level,
@@ -42,11 +42,12 @@ Vdly dly_src 0 pwl(0 0 2n 0 2.3n {vdd} 6n {vdd} 6.3n 0
 + {tz1+8n} 0 {tz1+8.3n} {vdd} {tz1+14n} {vdd} {tz1+14.3n} 0
 + {tz2+8n} 0 {tz2+8.3n} {vdd} {tz2+14n} {vdd} {tz2+14.3n} 0)
 Rdly dly_src dly 1k
+Bdlyb dlyb 0 V = {vdd} - v(dly)
 
 xcmp ac vddc 0 vbn en out cg_comparator
 
 * next stage: pulse latch s input and the 10 fF wire
-xpulse out dly vddc bgood pulse pulseb vddc 0 sr_latch
+xpulse out vddc dly dlyb bgoodb pulse pulseb vddc 0 sr_latch
 xwire out 0 cparasitic C=10f
 
 .control

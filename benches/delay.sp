@@ -2,12 +2,16 @@
 .param b2=1 b1=0 b0=0
 .csparam vdd={vdd}
 
-Vvddc vddc 0 {vdd}
+* VDDC starts 0.3 V above the row's value and comes down to it by 1.5 ns, as it
+* does in operation, so bias-good is released. At 1.2 V and slow_cold the row's
+* VDDC lies between bias-good's falling and rising thresholds (1.14 and 1.21 V),
+* where a DC start would leave its state to the operating-point solver.
+Vvddc vddc 0 pwl(0 {vdd+0.3} 0.5n {vdd+0.3} 1.5n {vdd})
 Vscell vddc vddc_cell 0
 
 * bias source from VDDC, out of compliance below 0.2 V
 Bbias vddc ibias I = 10u*(1 - exp(-max(v(vddc, ibias), 0)/0.05))
-xbias ibias vbn bgood vddc 0 bias_mirror
+xbias ibias vbn bgood bgoodb vddc 0 bias_mirror
 
 * arm and pulse latches as in the channel, set through 1 kohm with 0.3 ns edges
 * Set is held 6 ns because the pulse latch sets slowly at 1.2 V and slow_cold.
@@ -17,11 +21,16 @@ Vrearm rearm_src 0 pwl(0 0 2n 0 2.3n {vdd} 8n {vdd} 8.3n 0 75.7n 0 76n {vdd} 81.
 Rrearm rearm_src rearm 1k
 Vset set_src 0 pwl(0 0 10n 0 10.3n {vdd} 16n {vdd} 16.3n 0 83.7n 0 84n {vdd} 89.7n {vdd} 90n 0)
 Rset set_src set 1k
-xarm rearm out vddc bgood arm armb vddc 0 sr_latch
-xpulse set out arm bgood in inb vddc 0 sr_latch
+xarm rearm bgood out outb bgoodb arm armb vddc 0 sr_latch
+xpulse set arm out outb bgoodb in inb vddc 0 sr_latch
 
-* out resets both latches, and its 10 fF of wire is the cell's own C6
-xdly in out vddc_cell 0 vbn dly2 dly1 dly0 delay_cell
+* both latches start reset, a hint to the operating point, which otherwise has
+* two states to choose from
+.nodeset v(arm)=0 v(armb)={vdd+0.3} v(in)=0 v(inb)={vdd+0.3}
+
+* out and outb reset both latches, and their 10 fF of wire are the cell's own
+* C6 and C7
+xdly in out outb vddc_cell 0 vbn dly2 dly1 dly0 delay_cell
 
 * code pins through 1 kohm
 Vdly2 dly2_src 0 {b2*vdd}

@@ -6,7 +6,7 @@ Vvddc vddc 0 {vdd}
 
 * bias source from VDDC, out of compliance below 0.2 V
 Bbias vddc ibias I = 10u*(1 - exp(-max(v(vddc, ibias), 0)/0.05))
-xbias ibias vbn bgood vddc 0 bias_mirror
+xbias ibias vbn bgood bgoodb vddc 0 bias_mirror
 
 * terminal through 100 ohm with 2 ns edges
 * Up at 20 ns and down at 60 ns, then 5 ns bounces to 0.8 V at 100 ns and to
@@ -21,7 +21,8 @@ xsense ac vddc 0 out vbn rearm_sense
 * The latch is reset at the start and again at 70 ns, where the pulse would end.
 Vdly dly_src 0 pwl(0 0 2n 0 2.3n {vdd} 8n {vdd} 8.3n 0 70n 0 70.3n {vdd} 76n {vdd} 76.3n 0)
 Rdly dly_src dly 1k
-xarm out dly vddc bgood arm armb vddc 0 sr_latch
+Bdlyb dlyb 0 V = {vdd} - v(dly)
+xarm out bgood dly dlyb bgoodb arm armb vddc 0 sr_latch
 xwire out 0 cparasitic C=5f
 
 .control

@@ -322,39 +322,102 @@ CI over its CPU budget
 ----------------------
 
 The whole CI must stay within 150 CPU minutes so that a 2-core machine
-finishes inside CI's 120 minutes. The first CI run of this design took
-218.9 CPU minutes (32.5 minutes on 8 cores). It makes 41 steady runs (six at
-the corners, 32 mismatch samples, one for the planted fault and two at the
-crossings) of about 3.4 CPU minutes each, and three start-up runs of about 22
-minutes each. The rest, about 14 minutes, goes to the block benches, the
-netlists and the tests. The cost is set by about 700 time points per cycle on
-232 PSP transistors, and 84% of each point is device evaluation. What was
-tried, at 3.3 V and 1 kohm unless stated:
+finishes inside CI's 120 minutes. The CI runs of commits d294dd7 and b4af52e
+took 199.1 and 222.4 CPU minutes with the same simulations. Of the second,
+read off its run logs: 38 steady runs (six at the corners and 32 mismatch
+samples) 139 minutes, three start-up runs 69, the planted fault's steady run 2,
+the crossings 7.5 and the delay bench 5. Every run then used reltol 1e-4,
+trtol 12 and ngspice's default chgtol.
 
-- Fewer steady cycles: the multi-pass bench (56 cycles) became one corrected
-  run of 23 cycles, which is the main saving. 21 cycles left up to 2.4 mV still
-  to go, too close to the 5 mV acceptance, and the specification asks for
-  about thirty.
-- A 0.5 ns maximum step (9% less) left 2 mV to go where 0.2 ns left 0.2 mV, so
-  it was not taken.
-- trtol of 12 with the 0.2 ns step took about 10% off a steady run, with PCE
-  within 0.005 point, VCR within 0.0003 and reverse charge within 0.03 point
-  at fast_hot, and the delay cell's on-times unchanged. It is now set in every
-  configuration. With the 0.5 ns step it saved 26% but left 3.5 mV to go and
-  moved reverse charge by up to 0.14 point.
-- Trapezoidal integration saved 15% but moved reverse charge from 0.37% to
-  0.51% through ringing in the switch current. KLU was slower than the default
-  solver, and bypass and looser vntol or abstol changed nothing.
-- A start-up run of 12 us fails the 0.5% settling of its final output at
-  slow_cold (0.53%), and 13 us reads t90 0.15 us short, so it stays at 15 us.
+Where the time goes. ngspice's resource report of one steady run (typical,
+3.3 V, 1 kohm, run outside CI) gave 16,071 accepted and 4,462 rejected time
+points, 75,443 Newton iterations, and 84% of the time in device evaluation.
+Each sg13_hv instance carries seven internal nodes of the kit's PSP model
+(gate and bulk resistances, inner source and drain, a noise node), so 237
+transistors made 1,818 equations. A higher Newton iteration limit (itl4 20
+and 30) changed no count at all, so the rejections come from the truncation
+error control. That control holds each device charge to reltol times the
+larger of the charge and chgtol; with reltol 1e-4 and the default chgtol of
+1e-14 C the floor is 1e-18 C, while a small logic transistor holds less than
+1e-14 C. The logic edges, not the coil waveforms, set most of the time points.
 
-The CI run of commit d294dd7, with trtol 12, took 199.1 CPU minutes (30.3
-minutes on 8 cores), and a second run on commit b4af52e with the same
-simulations took 222.4 CPU minutes (33.3 minutes), so the saving of trtol is
-within the spread between runs. Both are over the budget, which stands on the
-pending list. A leaner control (the two latches of a channel are 40 of its 109
-transistors) or fewer steady runs in CI would be needed, since the samples, corners
-and rows are not cut.
+What was tried, each on single steady runs outside CI, timed with
+/usr/bin/time while six to eight other runs shared the machine, against a
+reference run at reltol 3e-5 and trtol 7, all with the earlier latches
+unless stated:
+
+- reltol 1e-3 at the 0.2 ns step: 41% less CPU at typical, but at slow_cold,
+  2.2 V the reverse charge rose by 0.2 point and the off margin fell from
+  0.67 to 0.33 ns, because the delay cell's slow comparison node then moves by
+  a few millivolts inside the Newton tolerance. With a 0.1 ns step it saved
+  38% at typical but only 17% at slow_cold.
+- A larger maximum step (0.3, 0.4 and 0.5 ns) with any looser tolerance
+  stopped with "timestep too small" in some runs, and at 0.3 ns saved nothing
+  where it ran, since the truncation error then sets the step.
+- chgtol 1e-13 (the floor back at ngspice's default of 1e-17 C, reltol kept
+  at 1e-4): 38% less at typical and slow_cold, with PCE within 0.05 point,
+  VCR within 0.0008 and reverse charge within 0.15 point of the reference.
+  With trtol 12 it stopped with "timestep too small" at fast_cold (a crossing)
+  at the end of an on-time, where the step had stayed at 0.2 ns through the
+  delay cell's output edge. With ngspice's default trtol of 7 it ran.
+  A bench that made a stopped run again with the tighter floor was tried and
+  dropped: signoff counts the error that the stopped run leaves in the log,
+  and rightly, since the log is its record of what was simulated.
+- Leaner latches (entry below): 237 transistors down to 213.
+- chgtol 1e-12 with trtol 7, on the lean latches, is now set in every
+  configuration. Against chgtol 1e-13 with trtol 7 on the same circuit
+  (131 against 161 s at typical, 118 against 140 s at slow_cold, 2.2 V, 132
+  against 155 s at fast_hot) it moved PCE by up to 0.15 point, VCR by up to
+  0.0007, reverse charge by up to 0.12 point and close_ns by up to 0.05 ns.
+  Every row keeps a margin at least ten times that: PCE 11 points, VCR 0.012
+  at fast_hot, reverse charge 2.4 points, the output 37 mV.
+- The start-up run takes reltol 1e-3 with the default chgtol, trtol 12 and a
+  0.2 ns step (reltol 1e-4 at 0.5 ns before). With the earlier latches it read
+  t90 7.635 us and a final output of 2.0076 V at slow_cold, against 7.635 us
+  and 2.0059 V with reltol 1e-4, for 790 against about 1,180 CPU seconds. The same
+  tolerance at the 0.5 ns step, and chgtol 1e-13 or 1e-12 at 0.5 ns, stopped
+  with "timestep too small" between 5.4 and 12.7 us. chgtol 1e-13 at 0.2 ns
+  ran but saved only 10%.
+- Earlier: the multi-pass bench (56 cycles) became one corrected run of 23
+  cycles; 21 cycles left up to 2.4 mV of output still to go, and the
+  specification asks for about thirty. Trapezoidal integration moved reverse
+  charge through ringing in the switch current; KLU was slower; bypass,
+  looser vntol or abstol changed nothing. A start-up run of 12 us fails the
+  0.5% settling of its final output at slow_cold, and 13 us reads t90 0.15 us
+  short.
+
+CPU_RESULT_PARAGRAPH
+
+Latches too costly
+------------------
+
+The two latches of a channel were 40 of its 109 transistors: each latch
+inverted bias-good and its reset for itself, and the arm latch carried an
+enable input tied high. Bias-good's complement (bgoodb) now comes from the
+inverter that bias_mirror already had for its hysteresis, upsized to 1 um to
+clear all four latches, and the reset's complement is the delay cell's own
+NAND output, brought out as outb. sr_latch is now q = NOR(qb, r, clr) and
+qb = NOT(q + s g rb), 14 transistors: the pulse latch's set gate is the
+interlock's enable (which already requires the arm latch, and so bias-good),
+the arm latch's is bias-good. The channel gains a bgoodb pin. The set stack
+is three high instead of four, so the switch now closes 0.1 to 0.2 ns earlier
+(close_ns -0.15 against -0.02 ns at typical, 3.3 V), and outb's load adds
+about 0.1 ns to the on-time (8.42 against 8.31 ns at slow_cold, 3.0 V, from
+the delay bench). Reverse charge rose with both: at slow_cold, 2.2 V it is
+2.5% with 2.1% after the current zero, within the 5% limit and the 3% aimed
+at for the part after the zero, and the offset was not re-centred.
+
+Delay bench lost bias-good at 1.2 V
+-----------------------------------
+
+After the latch change, ``signoff sim`` of the delay bench gave no figure at
+slow_cold, 1.2 V: bias-good stayed low, so the latches were held clear and no
+pulse came. At slow_cold bias-good rises at 1.21 V and falls at 1.14 V, so at
+1.2 V its state is whatever the operating-point solver picks. In the rectifier
+VDDC reaches its floor from above, so the bench now starts VDDC 0.3 V above the
+row's value and brings it down within 1.5 ns. The next run at slow_cold, 3.0 V
+then stopped in the operating point itself ("Transient op failed"); a nodeset
+that starts both latches reset closed it, and all six runs gave figures.
 
 The delay bench's operating point
 ---------------------------------

@@ -1,14 +1,14 @@
 * channel: one control channel and the NMOS switch it fires
-.subckt channel ac vddc gnd pgnd vbn bgood dly2 dly1 dly0 gate_on other_on
+.subckt channel ac vddc gnd pgnd vbn bgood bgoodb dly2 dly1 dly0 gate_on other_on
 
 * trip, pulse, on-time
 xcmp ac vddc gnd vbn arm cmp cg_comparator
-xpulse cmp dly en bgood pulse pulseb vddc gnd sr_latch
-xdly pulse dly vddc gnd vbn dly2 dly1 dly0 delay_cell
+xpulse cmp en dly dlyb bgoodb pulse pulseb vddc gnd sr_latch
+xdly pulse dly dlyb vddc gnd vbn dly2 dly1 dly0 delay_cell
 
 * re-arm once the terminal is back up
 xsense ac vddc gnd rearm vbn rearm_sense
-xarm rearm dly vddc bgood arm armb vddc gnd sr_latch
+xarm rearm bgood dly dlyb bgoodb arm armb vddc gnd sr_latch
 
 * no closing while the other switch is on
 xlock ng pulseb armb other_on en gate_on vddc gnd interlock

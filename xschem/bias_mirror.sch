@@ -6,7 +6,8 @@ S {}
 E {}
 C {iopin.sym} -160 -60 0 0 {name=p3 lab=ibias}
 C {opin.sym} 240 0 0 0 {name=p7 lab=vbn}
-C {opin.sym} 1920 -200 0 0 {name=p47 lab=bgood}
+C {opin.sym} 1920 -200 0 0 {name=p48 lab=bgood}
+C {opin.sym} 1920 -60 0 0 {name=p46 lab=bgoodb}
 C {iopin.sym} -160 -300 0 0 {name=p1 lab=vddc}
 C {iopin.sym} -160 -270 0 0 {name=p2 lab=gnd}
 T {Bias reference and bias-good} -160 -480 0 0 0.3 0.3 {}
@@ -133,10 +134,10 @@ N 1420 -90 1420 -60 {lab=bgood}
 N 1420 -60 1420 -30 {lab=bgood}
 N 1420 -60 1540 -60 {lab=bgood}
 N 1540 -60 1540 -30 {lab=bgood}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -120 0 0 {name=MPO l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {minimum, static} 1750 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 0 0 0 {name=MNO l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {minimum, static} 1750 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -120 0 0 {name=MPO l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {clears four latches across the macro} 1750 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 0 0 0 {name=MNO l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {clears four latches across the macro} 1750 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1720 -150 0 1 {name=l41 lab=vddc}
 C {lab_pin.sym} 1720 -120 0 1 {name=l42 lab=vddc}
 C {lab_pin.sym} 1720 30 0 1 {name=l43 lab=gnd}
@@ -150,10 +151,11 @@ N 1720 -90 1720 -60 {lab=bgoodb}
 N 1720 -60 1720 -30 {lab=bgoodb}
 N 1720 -60 1780 -60 {lab=bgoodb}
 C {lab_pin.sym} 1780 -60 0 1 {name=l45 lab=bgoodb}
+N 1780 -60 1920 -60 {lab=bgoodb}
 N 1640 -120 1640 -200 {lab=bgood}
 N 1640 -200 1840 -200 {lab=bgood}
 N 1840 -200 1920 -200 {lab=bgood}
 C {sg13g2_pr/cap_cpara.sym} 1840 -140 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-T {route to all latches} 1870 -150 0 0 0.2 0.2 {}
+T {route to both arm latches} 1870 -150 0 0 0.2 0.2 {}
 N 1840 -200 1840 -170 {lab=bgood}
-C {lab_pin.sym} 1840 -110 0 1 {name=l46 lab=gnd}
+C {lab_pin.sym} 1840 -110 0 1 {name=l47 lab=gnd}

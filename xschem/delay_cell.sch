@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -140 -300 0 0 {name=p0 lab=in}
 C {opin.sym} 2140 -80 0 0 {name=p1 lab=out}
+C {opin.sym} 2140 200 0 0 {name=p8 lab=outb}
 C {iopin.sym} -140 -480 0 0 {name=p2 lab=vddc}
 C {iopin.sym} -140 -460 0 0 {name=p3 lab=gnd}
 C {ipin.sym} -140 -440 0 0 {name=p4 lab=vbn}
@@ -192,5 +193,11 @@ N 2040 -80 2040 -30 {lab=}
 C {lab_pin.sym} 600 -120 0 1 {name=l43 lab=ramp}
 C {lab_pin.sym} 20 40 0 1 {name=l44 lab=tail}
 C {lab_pin.sym} 1020 -60 0 1 {name=l45 lab=x}
-C {lab_pin.sym} 1780 -120 0 1 {name=l46 lab=y}
 C {lab_pin.sym} 1560 20 0 1 {name=l47 lab=z}
+N 1780 0 1780 200 {lab=outb}
+N 1780 200 2040 200 {lab=outb}
+N 2040 200 2140 200 {lab=outb}
+N 2040 200 2040 230 {lab=outb}
+C {sg13g2_pr/cap_cpara.sym} 2040 260 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2040 290 0 1 {name=l48 lab=gnd}
+T {y as outb: each latch's reset complement} 2130 240 0 0 0.2 0.2 {}

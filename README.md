@@ -80,7 +80,7 @@ The channel cell (`spice/channel.sp`) is the block that will be drawn, and both 
 |---|---|---|
 | ac | inout | The channel's coil terminal |
 | vddc, gnd, pgnd | supply | Control supply and ground, switch source |
-| vbn, bgood | input | Bias line and bias-good from bias_mirror |
+| vbn, bgood, bgoodb | input | Bias line, bias-good and its complement from bias_mirror; bgoodb clears both latches |
 | dly2, dly1, dly0 | input | On-time code |
 | gate_on | output | High while this channel's pulse latch is set or its switch gate is above an NMOS threshold |
 | other_on | input | The other channel's gate_on, which keeps this channel's pulse latch from setting while high |
@@ -118,4 +118,4 @@ The bench drives a 250 nH coil with 1.78 ohm in series from a sinusoidal EMF, wi
 
 PCE is the power into the load network over the power into AC_P and AC_N. VCR is the settled output over the measured amplitude, and vout_v is that VCR times the row's amplitude. Reverse charge is the charge a switch passes from AC to PGND over its forward charge, in the worst single cycle of either switch. A missed pulse is any cycle in which a switch gate does not rise exactly once, and both_on_ns is the time both switch gates spend above 0.4 V together.
 
-Every run uses gear integration with reltol 1e-4 and trtol 12 (the design notes give why). The block benches run one cell with its real neighbours: `delay.sp` the delay cell fed from a bias_mirror and loaded by both latches, at every code, `comparator.sp` and `rearm.sp` their cells with a terminal driven through a source impedance. On these benches the corner's vdd is VDDC.
+Every run uses gear integration with reltol 1e-4 and chgtol 1e-12, and the start-up run reltol 1e-3 with the default chgtol and trtol 12 at a 0.2 ns step; the design notes give the accuracy of each against tighter runs and why. The block benches run one cell with its real neighbours: `delay.sp` the delay cell fed from a bias_mirror and loaded by both latches, at every code, `comparator.sp` and `rearm.sp` their cells with a terminal driven through a source impedance. On these benches the corner's vdd is VDDC.
