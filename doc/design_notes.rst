@@ -386,7 +386,15 @@ unless stated:
   0.5% settling of its final output at slow_cold, and 13 us reads t90 0.15 us
   short.
 
-CPU_RESULT_PARAGRAPH
+The whole CI run of commit fe57dcf on a fresh clone, with every change
+above, took 135.1 CPU minutes (user 134.5, system 0.6) and 20.9 minutes on 8
+cores, within the budget, and no run in it stopped early. A spread of a tenth,
+as between the two earlier runs, would still keep it under 150. Its slow_cold
+record at 3.3 V had 4.94 mV of output still to go, just inside the 5 mV
+acceptance: there the three corrections swing the amplitude (3.41, 3.17 and
+3.27 V), because the first is read while the control is still starting. Every
+other record had at most 3.7 mV to go. A steadier first correction is still
+open.
 
 Latches too costly
 ------------------
@@ -400,12 +408,13 @@ NAND output, brought out as outb. sr_latch is now q = NOR(qb, r, clr) and
 qb = NOT(q + s g rb), 14 transistors: the pulse latch's set gate is the
 interlock's enable (which already requires the arm latch, and so bias-good),
 the arm latch's is bias-good. The channel gains a bgoodb pin. The set stack
-is three high instead of four, so the switch now closes 0.1 to 0.2 ns earlier
-(close_ns -0.15 against -0.02 ns at typical, 3.3 V), and outb's load adds
-about 0.1 ns to the on-time (8.42 against 8.31 ns at slow_cold, 3.0 V, from
-the delay bench). Reverse charge rose with both: at slow_cold, 2.2 V it is
-2.5% with 2.1% after the current zero, within the 5% limit and the 3% aimed
-at for the part after the zero, and the offset was not re-centred.
+is three high instead of four, so the switch now closes earlier (close_ns
+-0.18 against -0.02 ns at typical, 3.3 V, in the CI runs of fe57dcf and
+d294dd7), and outb's load adds about 0.1 ns to the on-time (8.42 against
+8.31 ns at slow_cold, 3.0 V, from the delay bench). Reverse charge rose with
+both and with the looser charge floor: at slow_cold, 2.2 V it is 2.61% with
+2.30% after the current zero (1.56% and 1.38% before), within the 5% limit and
+the 3% aimed at for the part after the zero. The offset was not re-centred.
 
 Delay bench lost bias-good at 1.2 V
 -----------------------------------

@@ -31,7 +31,7 @@ First review
        delay cell is starved from the bias mirror alone and senses its ramp
        with an NMOS threshold. The gate must fall between the current peak
        plus 0.5 ns and the current zero minus 1 ns.
-     - steady at both points: window_ns, off_margin_ns, reverse_pct. Window 8.5 to 9.7 ns over the corners and both points; reverse charge at most 1.56% in the worst cycle (slow_cold, 2.2 V, 1.38% of it late). The on-time now tracks the corners (findings 17 and 21).
+     - steady at both points: window_ns, off_margin_ns, reverse_pct. Window 8.5 to 9.8 ns over the corners, the crossings and both points; reverse charge at most 2.61% in the worst cycle (slow_cold, 2.2 V, 2.30% of it late), in the CI run of commit fe57dcf. The on-time now tracks the corners (findings 17 and 21).
    * - 2
      - The falling terminal slews at the full differential rate (about
        0.12 V/ns at 3.3 V), so an offset of 0.15 to 0.25 V buys only 1.2 to
@@ -56,7 +56,7 @@ First review
      - breaks the output range
      - The NMOS plus PMOS path is sized for about 21 ohm. vout_max is a locked
        row. vds_max_v and vgd_max_v are printed.
-     - steady at 3.3 V: vout_v (row vout_max), vds_max_v, vgd_max_v. vout_max met, at most 2.963 V (typical). The pair's gate-drain reaches 3.30 V and the switch's drain 3.16 V, above the model card's 3.0 V, as the plan expected.
+     - steady at 3.3 V: vout_v (row vout_max), vds_max_v, vgd_max_v. vout_max met, at most 2.961 V (typical, CI run of commit fe57dcf). The pair's gate-drain reaches 3.30 V and the switch's drain 3.16 V, above the model card's 3.0 V, as the plan expected.
    * - 5
      - One EMF correction after 15 cycles does not converge, because the output
        settles over 20 to 40 cycles. Rows were judged at the wrong amplitude.
@@ -91,7 +91,7 @@ First review
      - misses the 30-minute aim
      - Start-up is one 15 us run that takes its final value from its own last
        ten cycles. Limits are by cycle count. Long rows are listed first.
-     - CI time. Not met: the whole .ci/run of commit d294dd7 on a fresh clone took 199.1 CPU minutes (user plus system) and 30.3 minutes on 8 cores, against the 150 CPU minutes that keep a 2-core machine inside CI's 120 minutes. A second run on commit b4af52e, with the same simulations and figures, took 222.4 CPU minutes and 33.3 minutes, so the figure varies by about a tenth from run to run. The steady bench is now one corrected run of 23 cycles (56 before) and every configuration runs with trtol 12; the 41 steady runs and three start-up runs still dominate (design notes, CI over its CPU budget), and the budget stands on the pending list. The first CI run of this design, before trtol, took 218.9 CPU minutes.
+     - CI time. Met: the whole .ci/run of commit fe57dcf on a fresh clone took 135.1 CPU minutes (user plus system) and 20.9 minutes on 8 cores, against the 150 CPU minutes that keep a 2-core machine inside CI's 120 minutes. The two runs before it, of the same simulations with the earlier latches and tolerances (commits d294dd7 and b4af52e), took 199.1 and 222.4 CPU minutes, so the figure varies by about a tenth from run to run. The saving came from the time-step control's charge floor (chgtol 1e-12 with reltol 1e-4 and ngspice's default trtol), the start-up run's tolerance (reltol 1e-3 at a 0.2 ns step) and leaner latches (213 transistors, 237 before); design notes, CI over its CPU budget. The steady bench is one corrected run of 23 cycles (56 in the first cut).
 
 Second review
 -------------
@@ -211,7 +211,7 @@ single blocks. Findings continue the numbering.
      - NMOS inversion capacitors in place of MIM, which follow the sensing
        threshold's corner, and a long sensing PMOS.
      - rows ontime and ontime_floor (benches/delay.sp) at every corner, vcr_3v3
-       and reverse_2v2. Ratio 1.08 at 3.0 V (design notes). Met: 7.68 to 8.31 ns over the corners; vcr_3v3 0.893 at fast_hot; reverse_2v2 1.56% at slow_cold.
+       and reverse_2v2. Ratio 1.08 at 3.0 V (design notes). Met: 7.77 to 8.42 ns over the corners; vcr_3v3 0.893 at fast_hot; reverse_2v2 2.61% at slow_cold (CI run of commit fe57dcf).
    * - 18
      - The switch's gate-drain and the PMOS pair's source-drain voltages are
        not printed.
@@ -270,7 +270,7 @@ Review of the revised plan
        resistances, and the steady bench steps the output to its settled value
        before the record.
      - pytest on synthetic approaches with noise over 20 seeds; settle_mv in
-       every steady run. Met: every steady record of the CI run had at most 1.7 mV still to go.
+       every steady run. Met: in the CI run of commit fe57dcf every steady record was accepted. The slow_cold record at 3.3 V had 4.94 mV still to go, inside the 5 mV acceptance with little margin, and every other at most 3.7 mV (design notes, CI over its CPU budget).
    * - 23
      - The channel's ports leave no way to cross-wire the interlock, so it would
        sit outside the drawn channel.

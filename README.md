@@ -31,36 +31,36 @@ From 0 V the rectifier starts passively through the PMOS pair and the switches' 
 
 ## Results
 
-Every figure here comes from the schematic (transistors with the kit's junction areas and estimated wire loads, no layout yet), from the whole CI run of commit d294dd7 on a fresh clone: `signoff run` of `signoff/cumulus.toml` and of `signoff/crossings.toml`. Worst is the worst over the corners typical (tt, 25 C), slow_cold (ss, -20 C) and fast_hot (ff, 85 C), over the 16 mismatch samples at typical, or over the crossings slow_hot (ss, 85 C) and fast_cold (ff, -20 C).
+Every figure here comes from the schematic (transistors with the kit's junction areas and estimated wire loads, no layout yet), from the whole CI run of commit fe57dcf on a fresh clone: `signoff run` of `signoff/cumulus.toml` and of `signoff/crossings.toml`. Worst is the worst over the corners typical (tt, 25 C), slow_cold (ss, -20 C) and fast_hot (ff, 85 C), over the 16 mismatch samples at typical, or over the crossings slow_hot (ss, 85 C) and fast_cold (ff, -20 C).
 
 | Row | Limit | Worst | At | Typical | Status |
 |---|---|---|---|---|---|
-| PCE, 3.3 V peak, 1 kohm | at least 75% | 86.8% | fast_hot | 87.4% | met |
-| VCR, 3.3 V peak, 1 kohm | at least 0.88 | 0.893 | fast_hot | 0.898 | met |
+| PCE, 3.3 V peak, 1 kohm | at least 75% | 86.6% | fast_hot | 87.3% | met |
+| VCR, 3.3 V peak, 1 kohm | at least 0.88 | 0.893 | fast_hot | 0.897 | met |
 | VCR, 2.2 V peak, 2 kohm | at least 0.80 | 0.917 | fast_hot | 0.920 | met |
-| Reverse charge, worst cycle, 3.3 V peak, 1 kohm | at most 5% | 0.39% | fast_hot | 0.24% | met |
-| Reverse charge, worst cycle, 2.2 V peak, 2 kohm | at most 5% | 1.56% | slow_cold | 0.58% | met |
-| Reverse charge, worst of 16 mismatch samples, 3.3 V | at most 8% | 0.42% | sample 6 | | met |
-| Reverse charge, worst of 16 mismatch samples, 2.2 V | at most 8% | 1.08% | sample 6 | | met |
-| Output voltage, 3.3 V peak, 1 kohm | at most 3.0 V | 2.963 V | typical | 2.963 V | met |
-| Control power, 3.3 V peak, 1 kohm | at most 1.4 mW | | | 0.399 mW | met |
-| Start-up to 90%, 2.2 V peak, 2 kohm | at most 10 us | 7.64 us | slow_cold | 6.97 us | met |
-| Final output of the start-up run | at least 1.76 V | 2.006 V | fast_hot | 2.012 V | met |
+| Reverse charge, worst cycle, 3.3 V peak, 1 kohm | at most 5% | 0.75% | fast_hot | 0.55% | met |
+| Reverse charge, worst cycle, 2.2 V peak, 2 kohm | at most 5% | 2.61% | slow_cold | 1.07% | met |
+| Reverse charge, worst of 16 mismatch samples, 3.3 V | at most 8% | 0.88% | sample 6 | | met |
+| Reverse charge, worst of 16 mismatch samples, 2.2 V | at most 8% | 1.77% | sample 6 | | met |
+| Output voltage, 3.3 V peak, 1 kohm | at most 3.0 V | 2.961 V | typical | 2.961 V | met |
+| Control power, 3.3 V peak, 1 kohm | at most 1.4 mW | | | 0.405 mW | met |
+| Start-up to 90%, 2.2 V peak, 2 kohm | at most 10 us | 7.63 us | slow_cold | 6.93 us | met |
+| Final output of the start-up run | at least 1.76 V | 2.006 V | slow_cold | 2.013 V | met |
 | Missed pulses, steady and start-up runs | 0 | 0 | | 0 | met |
 | Both switch gates above 0.4 V together, steady and start-up runs | 0 ns | 0 | | 0 | met |
-| Delay-cell on-time at 3'b100, VDDC 3.0 V | 7.4 to 8.8 ns | 7.68 to 8.31 ns | fast_hot, slow_cold | 8.00 ns | met |
-| Delay-cell on-time at 3'b100, VDDC 1.2 V | at most 12 ns | 10.41 ns | slow_cold | 8.90 ns | met |
-| PCE stretch, typical | at least 82% | | | 87.4% | met |
+| Delay-cell on-time at 3'b100, VDDC 3.0 V | 7.4 to 8.8 ns | 7.77 to 8.42 ns | fast_hot, slow_cold | 8.10 ns | met |
+| Delay-cell on-time at 3'b100, VDDC 1.2 V | at most 12 ns | 10.81 ns | slow_cold | 9.21 ns | met |
+| PCE stretch, typical | at least 82% | | | 87.3% | met |
 | VCR stretch, 2.2 V peak | at least 0.85 | 0.917 | fast_hot | 0.920 | met |
-| VCR at the crossings, 3.3 V peak | at least 0.88 | 0.872 | slow_hot | | missed, pending |
-| Output voltage at the crossings, 3.3 V peak | at most 3.0 V | 3.016 V | fast_cold | | missed, pending |
-| Reverse charge, missed pulses and overlap at the crossings | 5%, 0, 0 ns | 0.70%, 0, 0 | fast_cold | | met |
+| VCR at the crossings, 3.3 V peak | at least 0.88 | 0.873 | slow_hot | | missed, pending |
+| Output voltage at the crossings, 3.3 V peak | at most 3.0 V | 3.015 V | fast_cold | | missed, pending |
+| Reverse charge, missed pulses and overlap at the crossings | 5%, 0, 0 ns | 1.36%, 0, 0 | fast_cold | | met |
 | Comparator, re-arm and on-time benches at the crossings | their rows | all met | | | met |
 | Model PCE against the transistors | at most 3 points | | | | not built, pending |
 
-The device stress at 3.3 V peak, from the same run: the open switch's drain reaches 3.16 V and its gate-drain 3.16 V (slow_cold), the PMOS pair's source-drain 3.16 V (fast_hot), and its gate-drain the whole differential amplitude, 3.30 V, by construction. All are above the 3.0 V that the model card gives for sg13_hv. Control devices whose node follows a coil terminal see VDDC plus the terminal's undershoot, up to about 3.3 V (read off runs of the cells alone, since no bench figure prints them). The design notes give the devices.
+The device stress at 3.3 V peak, from the same run: the open switch's drain reaches 3.16 V and its gate-drain 3.16 V (slow_cold), the PMOS pair's source-drain 3.17 V (fast_hot), and its gate-drain the whole differential amplitude, 3.30 V, by construction. All are above the 3.0 V that the model card gives for sg13_hv. Control devices whose node follows a coil terminal see VDDC plus the terminal's undershoot, up to about 3.3 V (read off runs of the cells alone, since no bench figure prints them). The design notes give the devices.
 
-The whole `.ci/run` of that commit took 199.1 CPU minutes (user plus system) and 30.3 minutes on 8 cores, and a second run on commit b4af52e, with the same simulations and the same figures, took 222.4 CPU minutes and 33.3 minutes, over the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes. The design review (row 8) gives the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
+The whole `.ci/run` of that commit took 135.1 CPU minutes (user plus system) and 20.9 minutes on 8 cores, within the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes. Two runs before the leaner latches and the looser charge floor of the time-step control took 199.1 and 222.4 CPU minutes; the design review (row 8) and the design notes give the split and what changed. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
 
 ## Ports
 
