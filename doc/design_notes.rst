@@ -108,6 +108,21 @@ after the first 20 ns. The first 20 ns are left out because the run starts with
 VDDC at 1.45 V and every inner node at 0 V, and both drivers then pass a gate
 pulse of about 0.6 V for 1.5 ns before the latches settle.
 
+``make review`` was run again after the latches were made leaner (commit
+fe57dcf, with the review deck given the start-up bench's tolerance and step).
+The dip case is unchanged: VOUT rises by 29, 23 and 29 mV and both gates are
+never above 0.4 V together after the first 20 ns. The forced-set case still
+clears and starts (2.009, 2.003 and 2.003 V at the end, 4.83, 5.31 and 4.57 us
+to 90%, no missed pulse), but the clear is slower at 0.9 V: the gates reach
+0.89 V and both stay above 0.4 V together for 14, 28 and 6.7 ns (typical,
+slow_cold, fast_hot), against 5.3, 0 and 4.6 ns with the earlier latches. The
+likely cause, read from the netlists and not yet checked by a run: the clear
+pulls q down through one 0.5 um NMOS with only 0.9 V on its gate, and qb then
+rises through the 0.5 um set-input PMOS in series with MP6, where the earlier
+latch also had its bias-good PMOS in that parallel group. A wider clear NMOS,
+or a clear that also pulls qb up, is open. The start-up runs from 0 V (row
+startup_both_on) show no overlap at any corner.
+
 
 Start-up stalled at slow_cold
 -----------------------------

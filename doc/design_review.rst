@@ -66,7 +66,7 @@ First review
        the load capacitor. The measurement fails a record whose amplitude is
        more than 1% off or whose output drifts by more than 0.5%.
      - pytest (test_off_amplitude_fails, test_drifting_output_fails), steady
-       started 0.7 and 1.3 times off. Both pytest cases pass. The passes have since been replaced by one corrected run (design notes), and every steady record of the CI run was within 1% of its amplitude with at most 1.7 mV still to go.
+       started 0.7 and 1.3 times off. Both pytest cases pass. The passes have since been replaced by one corrected run (design notes), and every steady record of the CI run of commit fe57dcf was within 1% of its amplitude, with at most 4.94 mV still to go (row 22).
    * - 6
      - A latch that powers up set holds a switch on while the bias is off, and
        VOUT settles below what the bias needs.
@@ -74,7 +74,7 @@ First review
      - Bias-good from a mirrored copy of IBIAS holds every latch reset and so
        every driver low. The latch is reset-dominant.
      - start-up run with the pulse latch forced set and VOUT from 0.9 V.
-       Run at all three corners outside CI (``make review``): the runs end at 2.002 to 2.008 V with no missed pulse, after the forced-set gates rise to at most 0.84 V for about 5 ns (design notes).
+       Run at all three corners outside CI (``make review``). With the lean latches of commit fe57dcf the runs end at 2.003 to 2.009 V with no missed pulse, but the forced-set gates rise to 0.89 V and both stay above 0.4 V together for 14, 28 and 6.7 ns (typical, slow_cold, fast_hot) before the clear acts, longer than the 5.3, 0 and 4.6 ns of the earlier latches. Met as to the failing case; the slower clear is open (design notes).
    * - 7
      - A channel that never fires passes every 2.2 V row, because the other
        side alone gives VCR 0.87 to 0.93 and the dead switch's reverse charge is
