@@ -116,12 +116,13 @@ clears and starts (2.009, 2.003 and 2.003 V at the end, 4.83, 5.31 and 4.57 us
 to 90%, no missed pulse), but the clear is slower at 0.9 V: the gates reach
 0.89 V and both stay above 0.4 V together for 14, 28 and 6.7 ns (typical,
 slow_cold, fast_hot), against 5.3, 0 and 4.6 ns with the earlier latches. The
-likely cause, read from the netlists and not yet checked by a run: the clear
-pulls q down through one 0.5 um NMOS with only 0.9 V on its gate, and qb then
-rises through the 0.5 um set-input PMOS in series with MP6, where the earlier
-latch also had its bias-good PMOS in that parallel group. A wider clear NMOS,
-or a clear that also pulls qb up, is open. The start-up runs from 0 V (row
-startup_both_on) show no overlap at any corner.
+clear of q is not what limits it: one run at slow_cold with the clear NMOS
+(MN5) widened from 0.5 to 2 um, in a copy of the deck, gave 27 ns. A likely
+cause, read from the netlists and not checked by a run, is the rise of qb,
+which goes through MP6 in series with the 0.5 um set-input PMOS, where the
+earlier latch also had its bias-good PMOS in that parallel group. This is
+open. The start-up runs from 0 V (row startup_both_on) show no overlap at any
+corner.
 
 
 Start-up stalled at slow_cold
