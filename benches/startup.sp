@@ -44,7 +44,7 @@ set num_threads=1
 * output, so this run takes reltol 1e-3 with ngspice's default chgtol and
 * trtol 12, at a 0.2 ns maximum step. Against reltol 1e-4 at a 0.5 ns step it
 * moved t90 by under 1 ns and the final output by 2 mV at slow_cold, for two
-* thirds of the CPU time. The same tolerance at the 0.5 ns step stopped with
+* thirds of the CPU time (run with the earlier latches). The same tolerance at the 0.5 ns step stopped with
 * "timestep too small" (design notes, "CI over its CPU budget").
 option method=gear reltol=1e-3 chgtol=1e-14 trtol=12
 set wr_singlescale

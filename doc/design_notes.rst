@@ -362,18 +362,20 @@ What was tried, each on single steady runs outside CI, timed with
 reference run at reltol 3e-5 and trtol 7, all with the earlier latches
 unless stated:
 
-- reltol 1e-3 at the 0.2 ns step: 41% less CPU at typical, but at slow_cold,
-  2.2 V the reverse charge rose by 0.2 point and the off margin fell from
-  0.67 to 0.33 ns, because the delay cell's slow comparison node then moves by
-  a few millivolts inside the Newton tolerance. With a 0.1 ns step it saved
-  38% at typical but only 17% at slow_cold.
+- reltol 1e-3: 41% less CPU at typical with the 0.2 ns step. At slow_cold,
+  2.2 V, run with a 0.1 or 0.15 ns step, the reverse charge rose by 0.1 to 0.2
+  point and the off margin fell from 0.67 to 0.33 ns; the likely cause is the
+  delay cell's slow comparison node, which then moves by a few millivolts
+  inside the Newton tolerance. With the 0.1 ns step it saved 38% at typical
+  but only 17% at slow_cold.
 - A larger maximum step (0.3, 0.4 and 0.5 ns) with any looser tolerance
   stopped with "timestep too small" in some runs, and at 0.3 ns saved nothing
   where it ran, since the truncation error then sets the step.
 - chgtol 1e-13 (the floor back at ngspice's default of 1e-17 C, reltol kept
-  at 1e-4): 38% less at typical and slow_cold, with PCE within 0.05 point,
-  VCR within 0.0008 and reverse charge within 0.15 point of the reference.
-  With trtol 12 it stopped with "timestep too small" at fast_cold (a crossing)
+  at 1e-4, trtol 12): 38% less at typical and slow_cold, with PCE within 0.07
+  point, VCR within 0.0003 and reverse charge within 0.15 point of the
+  reference. On the lean latches, with trtol 12, it stopped with "timestep
+  too small" at fast_cold (a crossing)
   at the end of an on-time, where the step had stayed at 0.2 ns through the
   delay cell's output edge. With ngspice's default trtol of 7 it ran.
   A bench that made a stopped run again with the tighter floor was tried and
@@ -383,10 +385,11 @@ unless stated:
 - chgtol 1e-12 with trtol 7, on the lean latches, is now set in every
   configuration. Against chgtol 1e-13 with trtol 7 on the same circuit
   (131 against 161 s at typical, 118 against 140 s at slow_cold, 2.2 V, 132
-  against 155 s at fast_hot) it moved PCE by up to 0.15 point, VCR by up to
+  against 155 s at fast_hot) it moved PCE by up to 0.16 point, VCR by up to
   0.0007, reverse charge by up to 0.12 point and close_ns by up to 0.05 ns.
-  Every row keeps a margin at least ten times that: PCE 11 points, VCR 0.012
-  at fast_hot, reverse charge 2.4 points, the output 37 mV.
+  Every row keeps a margin at least ten times that in the CI run of commit
+  fe57dcf: PCE 11 points, VCR 0.013 at fast_hot, reverse charge 2.4 points,
+  the output 39 mV.
 - The start-up run takes reltol 1e-3 with the default chgtol, trtol 12 and a
   0.2 ns step (reltol 1e-4 at 0.5 ns before). With the earlier latches it read
   t90 7.635 us and a final output of 2.0076 V at slow_cold, against 7.635 us
@@ -427,7 +430,7 @@ the arm latch's is bias-good. The channel gains a bgoodb pin. The set stack
 is three high instead of four, so the switch now closes earlier (close_ns
 -0.18 against -0.02 ns at typical, 3.3 V, in the CI runs of fe57dcf and
 d294dd7), and outb's load adds about 0.1 ns to the on-time (8.42 against
-8.31 ns at slow_cold, 3.0 V, from the delay bench). Reverse charge rose with
+8.31 ns at slow_cold, 3.0 V, from the delay bench in the same two CI runs). Reverse charge rose with
 both and with the looser charge floor: at slow_cold, 2.2 V it is 2.61% with
 2.30% after the current zero (1.56% and 1.38% before), within the 5% limit and
 the 3% aimed at for the part after the zero. The offset was not re-centred.
