@@ -2,6 +2,8 @@
 
 CELLS := pmos_pair nmos_switch cg_comparator rearm_sense delay_cell sr_latch gate_driver interlock bias_mirror
 NETLIST_DIR := build/xschem
+LAYOUT := build/layout/channel.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -10,9 +12,9 @@ CONFIGS := signoff/cumulus.toml $(filter-out signoff/cumulus.toml %.limits.toml,
 # post-processing scripts of the benches call python3 from the environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist venv pytest signoff test rectify review clean
+.PHONY: all netlist layout picture venv pytest signoff test rectify review clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
@@ -21,6 +23,17 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch
 	@mkdir -p $(NETLIST_DIR) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(NETLIST_DIR) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+layout: $(LAYOUT)
+
+# the layout script reads the devices from the channel's netlists
+$(LAYOUT): layout/channel.py spice/channel.sp $(CELLS:%=$(NETLIST_DIR)/%.spice)
+	@mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/channel.py -rd out=$@
+
+# the channel's picture in doc/, committed with this generator
+picture: $(LAYOUT)
+	$(KLAYOUT) -r layout/picture.py -rd gds=$(LAYOUT) -rd png=doc/channel_layout.png
 
 venv: $(PYTHON)
 
@@ -32,16 +45,16 @@ pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and the target fails if any of them failed
-signoff: netlist $(PYTHON)
+signoff: netlist layout $(PYTHON)
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 test: netlist pytest signoff
 
-rectify: netlist $(PYTHON)
+rectify: netlist layout $(PYTHON)
 	signoff sim signoff/cumulus.toml steady --corner typical --samples 0
 
 # start-up cases of the design review, outside CI
-review: netlist $(PYTHON)
+review: netlist layout $(PYTHON)
 	signoff sim benches/review/review.toml latched dip --out build/signoff/review
 
 clean:

@@ -28,9 +28,10 @@ xpulse set arm out outb bgoodb in inb vddc 0 sr_latch
 * two states to choose from
 .nodeset v(arm)=0 v(armb)={vdd+0.3} v(in)=0 v(inb)={vdd+0.3}
 
-* out and outb reset both latches, and their 10 fF of wire are the cell's own
-* C6 and C7
+* out and outb reset both latches, each with 10 fF of wire
 xdly in out outb vddc_cell 0 vbn dly2 dly1 dly0 delay_cell
+xwout out 0 cparasitic C=10f
+xwoutb outb 0 cparasitic C=10f
 
 * code pins through 1 kohm
 Vdly2 dly2_src 0 {b2*vdd}

@@ -34,6 +34,11 @@ Resr esr 0 0.05
 * sit at VOUT, and the output precharged
 .ic v(tank_p)={vpre} v(tank_n)={vpre} v(acp)={vpre} v(acn)={vpre} v(vout)={vpre} v(load)={vpre} v(vddc)={vpre}
 
+* bias line near its value, so that both channels fire from the first cycle
+* At slow_cold a bias line charging from 0 V from 10 uA missed channel N's
+* first pulse, and the first EMF correction then swung the output.
+.ic v(xdut.vbn)=0.9
+
 * charge steps into the load while the operating point is found
 Iset 0 load 0
 

@@ -17,8 +17,4 @@ xlock ng pulseb armb other_on en gate_on vddc gnd interlock
 xdrv pulseb ng vddc gnd gate_driver
 xsw ac ng pgnd gnd nmos_switch
 
-* estimated wire loads: comparator to latch, driver to switch gate
-xwcmp cmp gnd cparasitic C=10f
-xwng ng gnd cparasitic C=40f
-xwac ac gnd cparasitic C=20f
 .ends channel

@@ -68,13 +68,6 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2640 0 0 0 {name=MPK l=0.4u w=1u ng=1 m=1 model=s
 T {holds cmp high when disabled} 2580 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2660 -30 0 1 {name=l33 lab=vddc}
 C {lab_pin.sym} 2660 0 0 1 {name=l34 lab=vddc}
-C {sg13g2_pr/cap_cpara.sym} 2880 0 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-T {cmp wiring} 2820 80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2880 30 0 1 {name=l35 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3120 0 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-T {vg wiring} 3060 80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3120 -30 0 1 {name=l36 lab=vg}
-C {lab_pin.sym} 3120 30 0 1 {name=l37 lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3360 0 0 0 {name=MPA l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {wide, trips near VDDC - Vtp} 3300 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3380 -30 0 1 {name=l38 lab=vddc}
@@ -149,7 +142,6 @@ N 2660 60 2700 60 {lab=cmp}
 N 2700 60 2700 -270 {lab=cmp}
 N 2620 0 2580 0 {lab=en}
 N 2580 0 2580 -150 {lab=en}
-N 2880 -30 2880 -270 {lab=cmp}
 N 3380 30 3380 60 {lab=a}
 N 3380 60 3420 60 {lab=a}
 N 3420 60 3420 -300 {lab=a}

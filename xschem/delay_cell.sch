@@ -33,9 +33,6 @@ N 20 -170 20 -120 {lab=}
 N 20 -120 20 -70 {lab=}
 N 20 -10 20 40 {lab=}
 N 20 40 20 90 {lab=}
-C {sg13g2_pr/cap_cpara.sym} 760 -60 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 760 -30 0 1 {name=l7 lab=gnd}
-T {ramp wiring} 850 -80 0 0 0.2 0.2 {}
 N -140 -300 -60 -300 {lab=}
 N -60 -300 1480 -300 {lab=}
 N 1480 -300 1480 -200 {lab=}
@@ -51,7 +48,6 @@ N 1480 80 1520 80 {lab=}
 N 20 -120 600 -120 {lab=}
 N 600 -120 760 -120 {lab=}
 N 760 -120 980 -120 {lab=}
-N 760 -120 760 -90 {lab=}
 T {code caps} 160 190 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 280 0 0 {name=MP4 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 250 0 1 {name=l8 lab=vddc}
@@ -61,7 +57,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=MN5 l=0.45u w=1u ng=1 m=1 model
 C {lab_pin.sym} 220 430 0 1 {name=l10 lab=gnd}
 C {lab_pin.sym} 220 400 0 1 {name=l11 lab=gnd}
 T {cap on: channel held at gnd} 310 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 340 0 1 {name=MC2 l=2.22u w=3u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 340 0 1 {name=MC2 l=1.75u w=3u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 340 0 0 {name=l12 lab=gnd}
 T {4 units, bit 2} 640 320 0 0 0.2 0.2 {}
 N -140 340 160 340 {lab=}
@@ -87,7 +83,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 200 660 0 0 {name=MN4 l=0.45u w=1u ng=1 m=1 model
 C {lab_pin.sym} 220 690 0 1 {name=l16 lab=gnd}
 C {lab_pin.sym} 220 660 0 1 {name=l17 lab=gnd}
 T {cap on: channel held at gnd} 310 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 600 0 1 {name=MC1 l=2.22u w=3u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 600 0 1 {name=MC1 l=1.75u w=3u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 600 0 0 {name=l18 lab=gnd}
 T {2 units, bit 1} 640 580 0 0 0.2 0.2 {}
 N -140 600 160 600 {lab=}
@@ -113,9 +109,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 200 920 0 0 {name=MN3 l=0.45u w=1u ng=1 m=1 model
 C {lab_pin.sym} 220 950 0 1 {name=l22 lab=gnd}
 C {lab_pin.sym} 220 920 0 1 {name=l23 lab=gnd}
 T {cap on: channel held at gnd} 310 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 860 0 1 {name=MC0 l=2.22u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 860 0 1 {name=MC0 l=1.75u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 860 0 0 {name=l24 lab=gnd}
-T {1 unit, bit 0. The unit (3u x 2.22u) sets 3'b100 at 8 ns} 640 840 0 0 0.2 0.2 {}
+T {1 unit, bit 0. The unit (3u x 1.75u) and the drawn ramp's 21 fF set 3'b100 at 9.4 ns at the switch gate} 640 840 0 0 0.2 0.2 {}
 N -140 860 160 860 {lab=}
 N 180 800 160 800 {lab=}
 N 160 800 160 860 {lab=}
@@ -147,7 +143,7 @@ N 1020 -60 1020 -30 {lab=}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1380 -200 0 0 {name=MP7 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1400 -230 0 1 {name=l31 lab=vddc}
 C {lab_pin.sym} 1400 -200 0 1 {name=l32 lab=vddc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -200 0 0 {name=MP6 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -200 0 0 {name=MP6 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 -230 0 1 {name=l33 lab=vddc}
 C {lab_pin.sym} 1560 -200 0 1 {name=l34 lab=vddc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1540 -40 0 0 {name=MN7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -156,7 +152,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1540 80 0 0 {name=MN8 l=0.45u w=2u ng=1 m=1 model
 C {lab_pin.sym} 1560 110 0 1 {name=l36 lab=gnd}
 C {lab_pin.sym} 1560 80 0 1 {name=l37 lab=gnd}
 T {nand} 1300 -270 0 0 0.2 0.2 {}
-T {nand, y up fast when in drops} 1460 -270 0 0 0.2 0.2 {}
+T {nand, weak: holds the reset until the comparator clears} 1460 -270 0 0 0.2 0.2 {}
 T {nand, x on top} 1650 -60 0 0 0.2 0.2 {}
 T {nand, in drops out fast} 1650 60 0 0 0.2 0.2 {}
 N 1020 -60 1340 -60 {lab=}
@@ -184,12 +180,8 @@ N 1780 -120 1780 0 {lab=}
 N 1780 0 1820 0 {lab=}
 N 1860 -130 1860 -80 {lab=}
 N 1860 -80 1860 -30 {lab=}
-C {sg13g2_pr/cap_cpara.sym} 2040 0 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2040 30 0 1 {name=l42 lab=gnd}
-T {route to both latches} 2130 -20 0 0 0.2 0.2 {}
 N 1860 -80 2040 -80 {lab=}
 N 2040 -80 2140 -80 {lab=}
-N 2040 -80 2040 -30 {lab=}
 C {lab_pin.sym} 600 -120 0 1 {name=l43 lab=ramp}
 C {lab_pin.sym} 20 40 0 1 {name=l44 lab=tail}
 C {lab_pin.sym} 1020 -60 0 1 {name=l45 lab=x}
@@ -197,7 +189,4 @@ C {lab_pin.sym} 1560 20 0 1 {name=l47 lab=z}
 N 1780 0 1780 200 {lab=outb}
 N 1780 200 2040 200 {lab=outb}
 N 2040 200 2140 200 {lab=outb}
-N 2040 200 2040 230 {lab=outb}
-C {sg13g2_pr/cap_cpara.sym} 2040 260 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2040 290 0 1 {name=l48 lab=gnd}
 T {y as outb: each latch's reset complement} 2130 240 0 0 0.2 0.2 {}

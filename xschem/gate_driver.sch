@@ -47,11 +47,4 @@ C {lab_pin.sym} 780 0 0 0 {name=l25 lab=a2}
 C {lab_pin.sym} 820 30 0 1 {name=l26 lab=gnd}
 C {lab_pin.sym} 820 0 0 1 {name=l27 lab=gnd}
 T {4x taper, 0.35 ns gate fall} 910 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 160 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 800 130 0 1 {name=l28 lab=out}
-C {lab_pin.sym} 800 190 0 1 {name=l29 lab=gnd}
 T {route to the switch gate} 910 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 320 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 290 0 1 {name=l30 lab=a2}
-C {lab_pin.sym} 800 350 0 1 {name=l31 lab=gnd}
-T {wire load} 910 300 0 0 0.2 0.2 {}

@@ -45,9 +45,6 @@ C {lab_pin.sym} 1220 0 0 1 {name=l21 lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 0 0 0 {name=MPF l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {fast release once ac falls below sn} 1380 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 30 0 1 {name=l22 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1680 0 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-T {sn wiring} 1620 80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1680 30 0 1 {name=l23 lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 0 0 0 {name=MP1 l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {high threshold, quick release} 1860 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1940 -30 0 1 {name=l24 lab=vddc}
@@ -77,7 +74,6 @@ N 1420 0 1380 0 {lab=ac}
 N 1380 0 1380 -120 {lab=ac}
 N 1460 -30 1460 -180 {lab=sn}
 N 1460 0 1460 -30 {lab=sn}
-N 1680 -30 1680 -180 {lab=sn}
 N 1940 30 1940 60 {lab=snb}
 N 1940 60 1980 60 {lab=snb}
 N 1980 60 1980 -210 {lab=snb}

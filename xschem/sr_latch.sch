@@ -16,16 +16,16 @@ C {iopin.sym} -100 -390 0 0 {name=p9 lab=gnd}
 T {Reset-dominant SR latch: q = NOR(qb, r, clr), qb = NOT(q + s g rb)} -100 -520 0 0 0.3 0.3 {}
 T {r and rb come from the delay cell, clr from bias-good} -100 -480 0 0 0.2 0.2 {}
 T {q = NOR(qb, r, clr)} 160 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=MP3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {3-high stack, wide} 250 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MP4 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {3-high stack, wide} 250 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=MP5 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {3-high stack, wide} 250 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=MP3 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {3-high stack onto 35 fF of wire} 250 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MP4 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {3-high stack onto 35 fF of wire} 250 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=MP5 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {3-high stack onto 35 fF of wire} 250 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 60 0 0 {name=MN3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {minimum, holds q low} 250 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 60 0 0 {name=MN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {reset pulls q low fast} 370 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 60 0 0 {name=MN4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {reset pulls q and its wire low fast} 370 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 60 0 0 {name=MN5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {minimum, static clear} 490 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -330 0 1 {name=l10 lab=vddc}
@@ -62,21 +62,21 @@ N 280 60 300 60 {lab=r}
 C {lab_pin.sym} 180 -100 0 0 {name=l20 lab=qb}
 C {lab_pin.sym} 180 60 0 0 {name=l21 lab=qb}
 T {qb = NOT(q + s g rb)} 660 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=MP6 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {in series with the set inputs} 750 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -180 0 0 {name=MP7 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=MP6 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {in series with the set inputs, wide for qb's wire} 750 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -180 0 0 {name=MP7 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {rb, restores qb after reset} 750 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 -180 0 0 {name=MP8 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {minimum} 870 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 -180 0 0 {name=MP9 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {minimum} 990 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 -180 0 0 {name=MP8 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {lifts qb once s falls} 870 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 -180 0 0 {name=MP9 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {lifts qb once g falls} 990 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MN10 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {minimum, holds qb low} 750 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=MN6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {set stack of three} 890 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 100 0 0 {name=MN7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=MN6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {set stack of three, sets in 0.5 ns} 890 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 100 0 0 {name=MN7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {set stack of three} 890 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 200 0 0 {name=MN9 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 200 0 0 {name=MN9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {set stack of three, blocked during reset} 890 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -330 0 1 {name=l22 lab=vddc}
 C {lab_pin.sym} 720 -300 0 1 {name=l23 lab=vddc}
@@ -131,11 +131,3 @@ N 660 460 820 460 {lab=rb}
 N 820 460 820 200 {lab=rb}
 N 660 460 660 -180 {lab=rb}
 N 660 -180 680 -180 {lab=rb}
-C {sg13g2_pr/cap_cpara.sym} 1120 -60 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-T {wire to the driver} 1150 -70 0 0 0.2 0.2 {}
-N 1120 -120 1120 -90 {lab=qb}
-C {lab_pin.sym} 1120 -30 0 1 {name=l33 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1180 160 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-T {wire to the delay cell} 1210 150 0 0 0.2 0.2 {}
-N 1180 100 1180 130 {lab=q}
-C {lab_pin.sym} 1180 190 0 1 {name=l34 lab=gnd}
