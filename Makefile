@@ -12,7 +12,7 @@ CONFIGS := signoff/cumulus.toml $(filter-out signoff/cumulus.toml %.limits.toml,
 # post-processing scripts of the benches call python3 from the environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist layout picture venv pytest signoff test rectify review clean
+.PHONY: all netlist layout picture straps venv pytest signoff test rectify review clean
 
 all: netlist layout
 
@@ -34,6 +34,10 @@ $(LAYOUT): layout/channel.py spice/channel.sp $(CELLS:%=$(NETLIST_DIR)/%.spice)
 # the channel's picture in doc/, committed with this generator
 picture: $(LAYOUT)
 	$(KLAYOUT) -r layout/picture.py -rd gds=$(LAYOUT) -rd png=doc/channel_layout.png
+
+# strap and via resistance of the switch path, which extraction leaves out
+straps: $(LAYOUT)
+	OPENBLAS_NUM_THREADS=1 $(KLAYOUT) -r layout/straps.py -rd gds=$(LAYOUT)
 
 venv: $(PYTHON)
 

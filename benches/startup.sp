@@ -42,17 +42,16 @@ Rdly0 dly0 0 1k
 set num_threads=1
 * The start-up figures are read in microseconds and in millivolts of the final
 * output, so this run takes reltol 1e-3 with ngspice's default chgtol and
-* trtol 12, at a 0.2 ns maximum step. Against reltol 1e-4 at a 0.5 ns step it
-* moved t90 by under 1 ns and the final output by 2 mV at slow_cold, for two
-* thirds of the CPU time (run with the earlier latches). The same tolerance at the 0.5 ns step stopped with
-* "timestep too small" (design notes, "CI over its CPU budget").
+* trtol 12, at a 0.25 ns maximum step. On the extracted channel the 0.25 ns step
+* moved t90 by under 1 ns and the final output by under 0.5 mV against 0.2 ns,
+* at every corner (design notes, "CPU time of the drawn channel").
 option method=gear reltol=1e-3 chgtol=1e-14 trtol=12
 set wr_singlescale
 set wr_vecnames
 
 * 15 us from rest, about 200 cycles
 save v(acp) v(acn) v(vout) v(vddc) v(xdut.xchp.ng) v(xdut.xchn.ng)
-tran 0.2n 15u 0 0.2n uic
+tran 0.25n 15u 0 0.25n uic
 let v_acp = v(acp)
 let v_acn = v(acn)
 let v_vout = v(vout)

@@ -91,7 +91,9 @@ let t_stop = 23*period
 save v(vdiff) v(acp) v(acn) i(vsacp) i(vsacn) i(vspgp) i(vspgn) v(vout) i(vsload) v(vddc) i(vsvddc) i(vsbias) v(xdut.xchp.ng) v(xdut.xchn.ng)
 let t_next = 3*period
 stop when time > $&t_next
-tran 0.25n $&t_stop 0 0.2n uic
+* A 0.25 ns maximum step moved PCE by under 0.1 point, VCR by up to 0.0013
+* and reverse charge by up to 0.26 point against 0.2 ns (design notes).
+tran 0.25n $&t_stop 0 0.25n uic
 let step = 0
 let scale = 1
 while step < 3

@@ -45,7 +45,7 @@ option method=gear reltol=1e-3 chgtol=1e-14 trtol=12
 set wr_singlescale
 set wr_vecnames
 save v(acp) v(acn) v(vout) v(vddc) v(xdut.xchp.ng) v(xdut.xchn.ng)
-tran 0.2n 12u 0 0.2n uic
+tran 0.25n 12u 0 0.25n uic
 meas tran gate_peak_p max v(xdut.xchp.ng) from=0 to=0.2u
 meas tran gate_peak_n max v(xdut.xchn.ng) from=0 to=0.2u
 let v_acp = v(acp)
