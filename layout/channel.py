@@ -17,7 +17,7 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
 # placement rules, um
-FINGER_MAX = 4.0      # wider devices are split, so both rows stay short
+FINGER_MAX = 3.0      # taller fingers are split, so both rows stay short
 DEVICE_GAP = 1.3      # Activ to Activ between devices, room for the gate via
 GATE_VIA = 0.6        # gate via centre left of the device's Activ
 CONTACT_OFF = 0.23    # poly contact from Activ: Cnt.e 0.14, and its Metal1 0.18 clear of the stripes
@@ -183,10 +183,9 @@ def expand(order, devices, kind):
 
 
 def finger_count(name, device):
-    """Fewest legal fingers: each finger costs a transistor in the extracted netlist."""
-    fingers = FINGERS.get(name, 1)
+    fingers = FINGERS.get(name, device["fingers"])
     while device["w"] / fingers > FINGER_MAX + 1e-9 or abs(device["w"] * 100 / fingers - round(device["w"] * 100 / fingers)) > 1e-6:
-        fingers += 1
+        fingers += device["fingers"]
     assert device["w"] / fingers >= 0.3, f"{name}: fingers under 0.3 um"
     return fingers
 
