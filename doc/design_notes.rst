@@ -2,8 +2,10 @@ Design notes
 ============
 
 Each entry is a design failure met on the way, with its cause and the fix, or
-the reason it is still open. Every figure here is from the schematic
-(transistors with estimated wire loads). Each entry says which run gave its
+the reason it is still open. The figures up to "The drawn channel's wiring"
+are from the schematic (transistors with estimated wire loads), and from there
+on from the extracted channel unless an entry says otherwise. Each entry says
+which run gave its
 figures: a whole ``signoff run`` of CI, ``signoff sim`` of one bench, or a deck
 run once outside CI. The entries are in the order the failures were met, so the
 early ones describe benches and cells that have since changed.
@@ -454,3 +456,171 @@ signoff notes that the delay bench's operating point converged only through
 ngspice's transient fallback, which can leave latches unsettled. The bench
 resets both latches through their pins before the first pulse and measures
 the second, so its figures do not depend on that start.
+
+The drawn channel's wiring
+--------------------------
+
+The channel is drawn by ``layout/channel.py`` as one strip: a row of PMOS under
+a tap rail, a row of NMOS over the gnd rail, and Metal3 tracks between them.
+Every terminal that is not on a rail rises to its net's track (Metal2 from the
+PMOS row, Metal4 from the NMOS row), so the routing follows from the netlist
+and the placement lists. The first extraction, run with ``signoff sim`` of the
+steady bench at typical, 3.3 V and 1 kohm outside CI, gave PCE 84.3% and
+reverse charge 8.85%, all of it after the current zero, where the schematic
+had given 87.3% and 0.55% (CI run of fe57dcf). The switch closed 0.98 ns after
+the crossing instead of 0.18 ns before it. Three layout faults were behind
+most of it, each found in the extracted capacitance of a net:
+
+- The coil terminal's sense track ran beside the pulse latch's qb (pulseb)
+  for most of the strip, 19 fF between the two. The ac track now takes the
+  lowest track with a gnd track beside it over its whole length, so it
+  couples to nothing that switches.
+- pulseb ran from the pulse latch at the left to the driver and the
+  interlock at the far end (53 fF). They now sit next to the pulse latch, and
+  the delay cell follows them (26 fF, then 22 fF).
+- Tracks were packed by their left ends alone, so a net of the PMOS row could
+  sit next to the NMOS row with long risers. Each net now takes the free
+  track nearest its own row. The channel's wiring fell from 550 to 504 fF and
+  the comparator's inner nodes from 8 to 12 fF to 5 to 7 fF.
+
+The leaf cells' estimated wire loads came out with the drawing, since the
+extraction now gives their wiring and LVS can't match an ideal capacitor. The
+delay bench loads the cell's outputs with the 10 fF that the cell held.
+
+Latch and delay cell re-tuned for the drawn wiring
+--------------------------------------------------
+
+With the layout faults mended, the channel bench (the channel alone, its
+terminal driven as at 3.3 V and 1 kohm, then fed from the bias_mirror cell
+rather than today's bias fixture) still gave a 12.4 ns gate pulse on the
+extracted channel at typical, against 9.4 ns on the schematic with its
+estimated loads, and the switch closed 0.45 ns later. At slow_cold and 2.2 V
+the steady run gave 21.6% reverse charge. Probing the channel's nets in both
+runs split the extra 3 ns of on-time into the ramp (1.5 ns, from 24 fF of wire
+on it against the 5 fF estimate), the rise of the latch's qb after its reset
+(0.7 ns, through two PMOS in series onto 22 fF of wire) and three smaller
+steps in the reset path. At slow_cold and 2.2 V the latch's qb rise took
+2.4 ns against 0.9 ns.
+
+Widening the latch's PMOS showed a race that the schematic already had. The
+delay cell ends its reset as soon as the pulse latch's q falls, because its
+NAND pulls the reset back up from that input, and the set stack then sees the
+comparator's output, the enable and rb all still high. On the schematic at
+slow_cold and 2.2 V the reset ended at 9.75 ns and the comparator's output
+fell at 9.77 ns. The pulse latch was not set again only because its qb had not
+yet risen. On the extracted channel qb could only rise once the comparator
+had cleared, through the 0.5 um PMOS of its set inputs.
+
+The changes, all in the schematics:
+
+- sr_latch: q's pull-up stack 2 to 4 um, its reset NMOS 1 to 2 um, qb's
+  pull-up 2 to 6 um and 1 to 4 um, the PMOS of the set inputs 0.5 to 2 um,
+  and the set stack 0.5 to 1 um. Both latches share the cell.
+- delay_cell: the NAND's pull-up from its input 3 to 0.5 um, so that the
+  reset lasts until the comparator and the enable have fallen (at slow_cold
+  and 2.2 V the enable now falls 2.3 ns before the reset ends).
+- delay_cell: the ramp capacitor unit from 3 x 2.22 um to 3 x 1.75 um, to take
+  back the ramp's 21 fF of wire.
+
+The channel bench on the extracted channel then gave 9.4 ns and +0.09 ns at
+typical, 9.7 and +0.25 ns at slow_cold, 9.2 and -0.03 ns at fast_hot, and
+10.6 ns and +0.57 ns at slow_cold with the terminal of 2.2 V. The steady runs
+on the extracted channel (``signoff sim`` outside CI, with the switch then
+drawn as 32 fingers) gave PCE 86.6% and reverse charge 0.35% at typical,
+3.3 V, 86.1% and 0.51% at fast_hot, and 2.06% at slow_cold, 2.2 V.
+
+The delay cell alone at VDDC 3.0 V now gives 6.6 to 7.1 ns on its bench, below
+the 7.4 to 8.8 ns that the row ontime asked of it. That window was set for the
+cell with a 5 fF estimate on its ramp. The on-time is now judged where the
+ramp's real wire is, as the switch gate's pulse on the extracted channel, in
+signoff/channel.toml and at the crossings (8.5 to 10.5 ns). The delay cell
+alone keeps its floor row at 1.2 V.
+
+Steady bench: the first correction at slow_cold
+-----------------------------------------------
+
+On the extracted channel the slow_cold record at 3.3 V failed the 5 mV
+settling check (5.4 mV still to go), where the schematic had passed it by a
+hair. The record showed why: the bias line starts at 0 V and charges from
+10 uA, and at -20 C channel N missed its first pulse, so the first
+correction read an amplitude 3.3% high and the next two swung. The bench now
+starts the bias line at 0.9 V with the rest of the precharge, and both
+channels fire from the first cycle. The same record then had 0.24 mV to go,
+and the three corrections read 3.32, 3.26 and 3.29 V.
+
+CPU time of the drawn channel
+-----------------------------
+
+The extracted netlist simulates each drawn finger as its own transistor. The
+switch was first drawn as 32 fingers of 5 um, and a steady run on the
+extracted channel took 173 CPU seconds at typical against 131 on the
+schematic. Merging the switch's fingers in pairs in a copy of that extracted
+netlist gave 146 seconds and the same figures within 0.1 point of PCE and
+0.02 point of reverse charge, so the switch is now drawn as 16 fingers of
+10 um. Merging every group of parallel fingers into one device with ng was
+tried too and not taken: it moved reverse charge from 3.5% to 10%, so the
+extracted netlist is simulated as Magic writes it.
+
+The whole CI run of commit a3cb2b8 still took 165.8 CPU minutes (user 165.2,
+system 0.6) and 26.1 minutes on 8 cores. Its split, from the runs' own
+times: 38 steady runs of about 149 s (94 minutes), three start-up runs of
+about 1,190 s (60 minutes, against about 13 on the schematic each), and
+about 11 minutes for the rest. Both long benches ran at their 0.2 ns maximum
+step nearly all the way (75,800 time points over the start-up's 15 us), so the
+step bounds their cost. Tried outside CI on copies of that run's decks:
+
+- The start-up run at a 0.25 ns step: 1,038 to 1,069 CPU seconds run three
+  at a time beside three steady runs, t90
+  within 0.5 ns and the final output within 0.5 mV of the 0.2 ns run at each
+  corner (t90 6.860, 7.597 and 6.346 us, 2.006, 2.000 and 2.001 V). Taken.
+- The steady run at a 0.25 ns step. Against 0.2 ns it moved PCE by -0.06, +0.04 and -0.07 point, VCR by
+  -0.0013, -0.0004 and -0.0009, and reverse charge by +0.13, -0.26 and +0.13
+  point (typical and fast_hot at 3.3 V, slow_cold at 2.2 V). The rows keep at
+  least nine times that as margin (reverse charge 2.5 of 5% at slow_cold,
+  2.2 V; VCR 0.014 above 0.88 at slow_cold, 3.3 V). Taken.
+- The switch as 8 fingers of 20 um, emulated by merging the 16 in pairs:
+  134 against 121 CPU seconds, no saving within the spread of single runs,
+  and the drawn 8-finger switch had 0.437 ohm of strap and via resistance.
+  Not taken.
+
+The whole CI run of commit 73fda87, with the 0.25 ns step in both benches,
+took 158.2 CPU minutes (user 157.5, system 0.7), still over the budget. The
+run of a3cb2b8 had shared the machine with these trials for part of its time,
+so how much of the 7.6 minutes the steps saved is not known; by their files'
+times the start-up runs took about 1,250 s each and the steady runs about
+154 s, no less than before.
+
+The layout script was then made to draw each device with the fewest fingers
+of at most 4 um, instead of splitting it into the schematic's own finger
+count (the latches' widened PMOS had become two or three fingers each, the
+driver's last stage twelve). The channel went from 139 to 129 transistors in
+the extraction, its bench moved by under 0.1 ns, and the whole CI run of
+commit fdc1e67 took 104.1 CPU minutes. But two of its forty steady records
+missed the 5 mV settling acceptance: mismatch sample 11 at 3.3 V had -5.1 mV
+of output still to go, and fast_cold at the crossings -10.2 mV. A fourth
+correction, tried on copies of both, mended the second (-3.3 mV) and made
+the first worse (-8.1 mV). The steady bench's corrections leave a few
+millivolts that depend on small changes of the circuit, and this is still
+open. The finger counts went back to the schematic's (commit b896209).
+
+The whole CI run of commit b896209, the same tree as 73fda87, took 136.3 CPU
+minutes (user 135.6, system 0.6) and 23.4 minutes on 8 cores, within the
+budget, with every steady record accepted. The two runs of that one tree, 158.2
+and 136.3 CPU minutes, show how much the machine alone moves the figure, so
+the margin is small. Fewer fingers in the drawing would give the most back,
+once the steady bench's last correction is steadier.
+
+The switch path's resistance
+----------------------------
+
+The capacitance-only extraction leaves out the resistance of the switch's
+straps and vias, so ``make straps`` solves it from the drawn geometry as a
+resistor network (``layout/straps.py``, sheet and cut values from the kit's
+parasitic tables). The drain and source stripes are Metal2 to Metal4 over the
+fingers, joined to Metal2 to Metal5 plates above and below the device and to
+TopMetal1 strips at the cell's edges. At the kit's typical values the path
+from the fingers to the ac and pgnd strips is 0.370 ohm (0.189 on ac, 0.181 on
+pgnd), under the 0.5 ohm budget. At the kit's high-end values it is
+0.627 ohm, over it. The contacts and Via1, fixed by the PCell's finger width
+and the stripe width that the spacing rules allow, are 0.22 ohm of the
+typical figure.

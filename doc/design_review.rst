@@ -7,8 +7,9 @@ at the worst corner, simulation cost) and reported only faults that could be
 shown with a failing case. The table keeps each case, what was changed, and the
 run or test that now covers it. The first cut of the circuit was reviewed in
 turn, and the plan's revision after it once more, and their findings follow in
-two more tables. Statuses are as of the whole CI run named in the README, on
-the schematic, unless a row names another run.
+two more tables, and the drawn channel's in a last one. Statuses are as of
+the whole CI run named in the README, with both channels on the extracted
+netlist of the drawn channel, unless a row names another run.
 
 First review
 ------------
@@ -31,7 +32,7 @@ First review
        delay cell is starved from the bias mirror alone and senses its ramp
        with an NMOS threshold. The gate must fall between the current peak
        plus 0.5 ns and the current zero minus 1 ns.
-     - steady at both points: window_ns, off_margin_ns, reverse_pct. Window 8.5 to 9.8 ns over the corners, the crossings and both points; reverse charge at most 2.61% in the worst cycle (slow_cold, 2.2 V, 2.30% of it late), in the CI run of commit fe57dcf. The on-time now tracks the corners (findings 17 and 21).
+     - steady at both points: window_ns, off_margin_ns, reverse_pct. Window 8.6 to 10.3 ns over the corners, the crossings and both points; reverse charge at most 2.28% in the worst cycle (slow_cold, 2.2 V), on the extracted channel in the CI run of commit b896209. The on-time now tracks the corners (findings 17 and 21).
    * - 2
      - The falling terminal slews at the full differential rate (about
        0.12 V/ns at 3.3 V), so an offset of 0.15 to 0.25 V buys only 1.2 to
@@ -91,7 +92,7 @@ First review
      - misses the 30-minute aim
      - Start-up is one 15 us run that takes its final value from its own last
        ten cycles. Limits are by cycle count. Long rows are listed first.
-     - CI time. Met: the whole .ci/run of commit fe57dcf on a fresh clone took 135.1 CPU minutes (user plus system) and 20.9 minutes on 8 cores, against the 150 CPU minutes that keep a 2-core machine inside CI's 120 minutes. The two runs before it, of the same simulations with the earlier latches and tolerances (commits d294dd7 and b4af52e), took 199.1 and 222.4 CPU minutes, so the figure varies by about a tenth from run to run. The saving came from the time-step control's charge floor (chgtol 1e-12 with reltol 1e-4 and ngspice's default trtol), the start-up run's tolerance (reltol 1e-3 at a 0.2 ns step) and leaner latches (213 transistors, 237 before); design notes, CI over its CPU budget. The steady bench is one corrected run of 23 cycles (56 in the first cut).
+     - CI time. Met: the whole .ci/run of commit fe57dcf on a fresh clone took 135.1 CPU minutes (user plus system) and 20.9 minutes on 8 cores, against the 150 CPU minutes that keep a 2-core machine inside CI's 120 minutes. The two runs before it, of the same simulations with the earlier latches and tolerances (commits d294dd7 and b4af52e), took 199.1 and 222.4 CPU minutes, so the figure varies by about a tenth from run to run. The saving came from the time-step control's charge floor (chgtol 1e-12 with reltol 1e-4 and ngspice's default trtol), the start-up run's tolerance (reltol 1e-3 at a 0.2 ns step) and leaner latches (213 transistors, 237 before); design notes, CI over its CPU budget. The steady bench is one corrected run of 23 cycles (56 in the first cut). With the drawn channel the whole run of commit b896209 took 136.3 CPU minutes (row 28).
 
 Second review
 -------------
@@ -124,7 +125,7 @@ Second review
      - Not built yet: size the path for slow_hot and add an output limiter that
        shortens the on-time near 3.0 V. The crossing corners slow_hot and
        fast_cold are run by ``signoff/crossings.toml``.
-     - signoff/crossings.toml rows. The case holds: VCR 0.872 at slow_hot and VOUT 3.016 V at fast_cold. Both rows are pending, with the output regulator.
+     - signoff/crossings.toml rows. The case holds on the extracted channel: VCR 0.875 at slow_hot and VOUT 3.010 V at fast_cold. Both rows are pending, with the output regulator.
    * - 11
      - The extracted-channel rows would run with ideal wires between the
        channel's cells if the layout keys went to the leaf cells, while the
@@ -133,7 +134,9 @@ Second review
      - The channel is to be drawn as one layout, and the layout key goes to
        channel, not to its leaf cells. Until then the channel's long wires carry
        estimated cparasitic loads in ``spice/channel.sp``.
-     - listed in signoff/pending (channel_layout). Not built yet; listed.
+     - signoff/channel.toml (DRC, LVS, the channel's bench); cumulus.toml and
+       crossings.toml give channel its layout key. Built: every whole-circuit
+       row runs on the extraction.
    * - 12
      - One latch cannot hold both the pulse and the re-arm state, and no cell
        senses re-arm, so the switch either fires twice or never.
@@ -210,8 +213,11 @@ single blocks. Findings continue the numbering.
      - fails vcr_3v3 at fast_hot
      - NMOS inversion capacitors in place of MIM, which follow the sensing
        threshold's corner, and a long sensing PMOS.
-     - rows ontime and ontime_floor (benches/delay.sp) at every corner, vcr_3v3
-       and reverse_2v2. Ratio 1.08 at 3.0 V (design notes). Met: 7.77 to 8.42 ns over the corners; vcr_3v3 0.893 at fast_hot; reverse_2v2 2.61% at slow_cold (CI run of commit fe57dcf).
+     - channel_ontime (the gate pulse on the extracted channel, which took
+       over from the delay cell's own row ontime) at every corner and at the
+       crossings, ontime_floor, vcr_3v3 and reverse_2v2. Met: 9.23 to
+       9.76 ns over the corners, a ratio of 1.06; vcr_3v3 0.894 at
+       slow_cold; reverse_2v2 2.28% at slow_cold.
    * - 18
      - The switch's gate-drain and the PMOS pair's source-drain voltages are
        not printed.
@@ -270,7 +276,7 @@ Review of the revised plan
        resistances, and the steady bench steps the output to its settled value
        before the record.
      - pytest on synthetic approaches with noise over 20 seeds; settle_mv in
-       every steady run. Met: in the CI run of commit fe57dcf every steady record was accepted. The slow_cold record at 3.3 V had 4.94 mV still to go, inside the 5 mV acceptance with little margin, and every other at most 3.7 mV (design notes, CI over its CPU budget).
+       every steady run. Met: in the CI run of commit b896209 every steady record was accepted, with at most 3.2 mV still to go. The bench now starts the bias line near its value. With the channel drawn in fewer fingers (commit fdc1e67) two records had 5.1 and 10.2 mV to go, so the corrections' last few millivolts are still open (design notes).
    * - 23
      - The channel's ports leave no way to cross-wire the interlock, so it would
        sit outside the drawn channel.
@@ -278,3 +284,71 @@ Review of the revised plan
      - gate_on (out) and other_on (in) on the channel, cross-wired in
        cumulus_rectifier, in the README's table.
      - both_on rows; the channel's pins in the README. Built.
+
+The drawn channel
+-----------------
+
+The first extraction of the drawn channel was worked through as the plan was:
+each case below came from a failing run on the extracted netlist, and the
+statuses are from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - 24
+     - The coil terminal's sense track ran beside the pulse latch's qb for most
+       of the strip (19 fF between them), and qb ran the strip's length to the
+       driver (53 fF). The switch closed 1 ns late and opened late, with 8.9%
+       reverse charge at typical, 3.3 V.
+     - reverse_3v3 at every corner
+     - The ac track is the lowest track with a gnd track beside it over its
+       length; driver and interlock sit next to the pulse latch; each net
+       takes the free track nearest its own row.
+     - reverse and PCE rows on the extracted channel, channel_close. Met:
+       0.92% at worst at 3.3 V.
+   * - 25
+     - The ramp's wire (24 fF against a 5 fF estimate) and the latch's qb
+       wire lengthened the gate pulse by 3 ns, and at slow_cold, 2.2 V the
+       switch stayed on 3 ns past the current zero (21.6% reverse charge).
+     - reverse_2v2 at slow_cold
+     - Latch PMOS and reset NMOS widened, the ramp capacitor unit cut from
+       2.22 to 1.75 um long.
+     - channel_ontime at every corner and at the crossings, reverse_2v2.
+       Met: 2.28% at worst at 2.2 V.
+   * - 26
+     - The delay cell ended its reset as soon as the pulse latch's q fell, so
+       the set stack saw the comparator's output, the enable and rb all high
+       again: on the schematic at slow_cold, 2.2 V the reset ended 0.02 ns
+       before the comparator's output fell. Only the slow rise of qb kept the
+       latch from setting twice.
+     - function rows, a double pulse
+     - The delay cell's NAND pulls its output up from the pulse latch weakly
+       (0.5 um), so the reset holds until the enable has fallen, 2.3 ns
+       before its end at slow_cold, 2.2 V.
+     - function rows at every corner and over mismatch, channel_pulses. Met.
+   * - 27
+     - The capacitance-only extraction leaves out the switch path's straps
+       and vias, which must stay under 0.5 ohm.
+     - PCE at every corner, unseen
+     - Stripes on Metal2 to Metal4 over the fingers, plates on Metal2 to
+       Metal5 and TopMetal1 strips at the edges; the resistance is solved
+       from the drawing by ``make straps``.
+     - Not a CI row. 0.370 ohm at the kit's typical values, 0.627 ohm at
+       its high-end values, over the budget there (design notes).
+   * - 28
+     - Each drawn finger is simulated as its own transistor, so the extracted
+       channel costs more than its schematic: with the switch as 16 fingers
+       and a 0.2 ns maximum step, the whole CI run of commit a3cb2b8 took
+       165.8 CPU minutes against the 150 budgeted.
+     - CI over its CPU budget
+     - The switch as 16 fingers of 10 um instead of 32 of 5 um, and the
+       start-up and steady benches at a 0.25 ns maximum step (accuracy in the
+       design notes).
+     - The CI run named in the README: 136.3 CPU minutes. The same tree took
+       158.2 in an earlier run, so the margin is small.

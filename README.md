@@ -31,36 +31,53 @@ From 0 V the rectifier starts passively through the PMOS pair and the switches' 
 
 ## Results
 
-Every figure here comes from the schematic (transistors with the kit's junction areas and estimated wire loads, no layout yet), from the whole CI run of commit fe57dcf on a fresh clone: `signoff run` of `signoff/cumulus.toml` and of `signoff/crossings.toml`. Worst is the worst over the corners typical (tt, 25 C), slow_cold (ss, -20 C) and fast_hot (ff, 85 C), over the 16 mismatch samples at typical, or over the crossings slow_hot (ss, 85 C) and fast_cold (ff, -20 C).
+Whole-circuit figures come from the extracted channel: both channel instances run on the netlist that `signoff` extracts from the drawn channel (the drawn devices with their junctions and the channel's wiring capacitance, no wire resistance), with pmos_pair and bias_mirror on their schematics. The channel's own rows come from its bench on the same extracted netlist, and the block rows from the cells' schematics. All are from the whole CI run of commit b896209 on a fresh clone: `signoff run` of `signoff/cumulus.toml`, `signoff/channel.toml` and `signoff/crossings.toml`. Worst is the worst over the corners typical (tt, 25 C), slow_cold (ss, -20 C) and fast_hot (ff, 85 C), over the 16 mismatch samples at typical, or over the crossings slow_hot (ss, 85 C) and fast_cold (ff, -20 C).
 
-| Row | Limit | Worst | At | Typical | Status |
-|---|---|---|---|---|---|
-| PCE, 3.3 V peak, 1 kohm | at least 75% | 86.6% | fast_hot | 87.3% | met |
-| VCR, 3.3 V peak, 1 kohm | at least 0.88 | 0.893 | fast_hot | 0.897 | met |
-| VCR, 2.2 V peak, 2 kohm | at least 0.80 | 0.917 | fast_hot | 0.920 | met |
-| Reverse charge, worst cycle, 3.3 V peak, 1 kohm | at most 5% | 0.75% | fast_hot | 0.55% | met |
-| Reverse charge, worst cycle, 2.2 V peak, 2 kohm | at most 5% | 2.61% | slow_cold | 1.07% | met |
-| Reverse charge, worst of 16 mismatch samples, 3.3 V | at most 8% | 0.88% | sample 6 | | met |
-| Reverse charge, worst of 16 mismatch samples, 2.2 V | at most 8% | 1.77% | sample 6 | | met |
-| Output voltage, 3.3 V peak, 1 kohm | at most 3.0 V | 2.961 V | typical | 2.961 V | met |
-| Control power, 3.3 V peak, 1 kohm | at most 1.4 mW | | | 0.405 mW | met |
-| Start-up to 90%, 2.2 V peak, 2 kohm | at most 10 us | 7.63 us | slow_cold | 6.93 us | met |
-| Final output of the start-up run | at least 1.76 V | 2.006 V | slow_cold | 2.013 V | met |
-| Missed pulses, steady and start-up runs | 0 | 0 | | 0 | met |
-| Both switch gates above 0.4 V together, steady and start-up runs | 0 ns | 0 | | 0 | met |
-| Delay-cell on-time at 3'b100, VDDC 3.0 V | 7.4 to 8.8 ns | 7.77 to 8.42 ns | fast_hot, slow_cold | 8.10 ns | met |
-| Delay-cell on-time at 3'b100, VDDC 1.2 V | at most 12 ns | 10.81 ns | slow_cold | 9.21 ns | met |
-| PCE stretch, typical | at least 82% | | | 87.3% | met |
-| VCR stretch, 2.2 V peak | at least 0.85 | 0.917 | fast_hot | 0.920 | met |
-| VCR at the crossings, 3.3 V peak | at least 0.88 | 0.873 | slow_hot | | missed, pending |
-| Output voltage at the crossings, 3.3 V peak | at most 3.0 V | 3.015 V | fast_cold | | missed, pending |
-| Reverse charge, missed pulses and overlap at the crossings | 5%, 0, 0 ns | 1.36%, 0, 0 | fast_cold | | met |
-| Comparator, re-arm and on-time benches at the crossings | their rows | all met | | | met |
-| Model PCE against the transistors | at most 3 points | | | | not built, pending |
+| Row | Limit | Worst | At | Typical | From | Status |
+|---|---|---|---|---|---|---|
+| PCE, 3.3 V peak, 1 kohm | at least 75% | 86.1% | fast_hot | 86.6% | extracted | met |
+| VCR, 3.3 V peak, 1 kohm | at least 0.88 | 0.894 | slow_cold | 0.898 | extracted | met |
+| VCR, 2.2 V peak, 2 kohm | at least 0.80 | 0.917 | fast_hot | 0.919 | extracted | met |
+| Reverse charge, worst cycle, 3.3 V peak, 1 kohm | at most 5% | 0.92% | fast_hot | 0.77% | extracted | met |
+| Reverse charge, worst cycle, 2.2 V peak, 2 kohm | at most 5% | 2.28% | slow_cold | 1.23% | extracted | met |
+| Reverse charge, worst of 16 mismatch samples, 3.3 V | at most 8% | 1.12% | sample 7 | | extracted | met |
+| Reverse charge, worst of 16 mismatch samples, 2.2 V | at most 8% | 1.71% | sample 3 | | extracted | met |
+| Output voltage, 3.3 V peak, 1 kohm | at most 3.0 V | 2.963 V | typical | 2.963 V | extracted | met |
+| Control power, 3.3 V peak, 1 kohm | at most 1.4 mW | | | 0.487 mW | extracted | met |
+| Start-up to 90%, 2.2 V peak, 2 kohm | at most 10 us | 7.60 us | slow_cold | 6.86 us | extracted | met |
+| Final output of the start-up run | at least 1.76 V | 2.000 V | slow_cold | 2.006 V | extracted | met |
+| Missed pulses, steady and start-up runs | 0 | 0 | | 0 | extracted | met |
+| Both switch gates above 0.4 V together, steady and start-up runs | 0 ns | 0 | | 0 | extracted | met |
+| PCE stretch, typical | at least 82% | | | 86.6% | extracted | met |
+| VCR stretch, 2.2 V peak | at least 0.85 | 0.917 | fast_hot | 0.919 | extracted | met |
+| Channel: switch gate pulse, 3'b100, terminal as at 3.3 V | 8.5 to 10.5 ns | 9.23 to 9.76 ns | fast_hot, slow_cold | 9.46 ns | extracted channel | met |
+| Channel: gate against the source's zero crossing | -1.3 to 0.7 ns | -0.03 to +0.26 ns | fast_hot, slow_cold | +0.09 ns | extracted channel | met |
+| Channel: gate rise, 10 to 90% | 0.25 to 1.0 ns | 0.48 to 0.53 ns | | 0.48 ns | extracted channel | met |
+| Channel: terminal's lowest voltage while the switch is on | at least -0.24 V | -0.167 V | fast_hot | -0.158 V | extracted channel | met |
+| Channel: gate pulses over three dips | 3 | 3 | | 3 | extracted channel | met |
+| Channel: DRC (kit's KLayout deck), LVS | 0 violations, match | 0, match | | | layout | met |
+| Switch path's strap and via resistance | under 0.5 ohm | | | 0.370 ohm | layout, `make straps` | met at typical values |
+| Delay-cell on-time at 3'b100, VDDC 1.2 V | at most 12 ns | 9.18 ns | slow_cold | 7.90 ns | schematic | met |
+| VCR at the crossings, 3.3 V peak | at least 0.88 | 0.875 | slow_hot | | extracted | missed, pending |
+| Output voltage at the crossings, 3.3 V peak | at most 3.0 V | 3.010 V | fast_cold | | extracted | missed, pending |
+| Reverse charge, missed pulses and overlap at the crossings | 5%, 0, 0 ns | 1.88%, 0, 0 | fast_cold | | extracted | met |
+| Channel gate pulse at the crossings | 8.5 to 10.5 ns | 8.95 to 10.09 ns | fast_cold, slow_hot | | extracted channel | met |
+| Comparator and re-arm benches at the crossings | their rows | all met | | | schematic | met |
+| Model PCE against the transistors | at most 3 points | | | | | not built, pending |
 
-The device stress at 3.3 V peak, from the same run: the open switch's drain reaches 3.16 V and its gate-drain 3.16 V (slow_cold), the PMOS pair's source-drain 3.17 V (fast_hot), and its gate-drain the whole differential amplitude, 3.30 V, by construction. All are above the 3.0 V that the model card gives for sg13_hv. Control devices whose node follows a coil terminal see VDDC plus the terminal's undershoot, up to about 3.3 V (read off runs of the cells alone, since no bench figure prints them). The design notes give the devices.
+Against its schematic (the same transistors with no wire at all, `signoff sim --schematic` of the same benches outside CI on commit b896209), the extracted channel's gate pulse is about 2.1 ns longer (9.23 to 9.76 ns over the corners, against 7.18 to 7.66 ns) and it closes about 0.5 ns later (-0.03 to +0.26 ns, against -0.54 to -0.27 ns). The channel's latches and delay cell are sized for its drawn wiring (design notes), so the schematic alone is no longer the design point: the steady run at fast_hot, 3.3 V gave PCE 83.8% and VCR 0.855 on the schematic, against 86.1% and 0.895 on the extracted channel, because its shorter pulse opens the switch early. At typical the schematic record missed the 5 mV settling acceptance (-9.8 mV) and gave no figures.
 
-The whole `.ci/run` of that commit took 135.1 CPU minutes (user plus system) and 20.9 minutes on 8 cores, within the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes. Two runs before the leaner latches and the looser charge floor of the time-step control took 199.1 and 222.4 CPU minutes; the design review (row 8) and the design notes give the split and what changed. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
+The strap and via resistance is computed by `make straps` from the drawing at the kit's typical values, since the capacitance-only extraction leaves it out. At the kit's high-end values it is 0.627 ohm, over the 0.5 ohm budget. The design notes give the breakdown.
+
+The device stress at 3.3 V peak, from the same run on the extracted channel: the open switch's drain reaches 3.16 V and its gate-drain 3.16 V (slow_cold), the PMOS pair's source-drain 3.13 V (fast_hot), and its gate-drain the whole differential amplitude, 3.30 V, by construction. All are above the 3.0 V that the model card gives for sg13_hv. Control devices whose node follows a coil terminal see VDDC plus the terminal's undershoot, up to about 3.3 V (read off runs of the cells alone, since no bench figure prints them). The design notes give the devices.
+
+The whole `.ci/run` of commit b896209 took 136.3 CPU minutes (user 135.6, system 0.6) and 23.4 minutes on 8 cores, within the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes. An earlier run of the same tree (commit 73fda87, which differs only in its message) took 158.2 CPU minutes, so the machine's speed alone moves the figure by about 15%, and the budget is met with little margin. The design notes ("CPU time of the drawn channel") give the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
+
+## Layout
+
+`layout/channel.py` draws the channel as one cell, 222.4 by 25.0 um (5,551 um2), with the kit's PCells: a row of PMOS under the VDDC tap rail, a row of NMOS over the GND rail, and Metal3 tracks between them, which each terminal reaches on Metal2 (PMOS) or Metal4 (NMOS). The comparator sits at the left behind its own ptap ring, its input pair and its mirror in one row each between dummies, with the pulse latch right of the ring. The NMOS switch (16 fingers of 10 um) sits at the right in its own ptap ring, with its source and drain strapped on Metal2 to Metal5 to TopMetal1 strips at its edges. The coil terminal's sense wire takes the lowest track with a GND track beside it. Every port is labelled in the top cell: ac and pgnd on TopMetal1, vddc on Metal2, gnd on Metal1, the rest on their Metal3 tracks. The extraction holds 606 fF of wiring capacitance.
+
+![The drawn channel](doc/channel_layout.png)
 
 ## Ports
 
@@ -74,7 +91,7 @@ The whole `.ci/run` of that commit took 135.1 CPU minutes (user plus system) and
 | IBIAS | input | Bias current, 10 uA sunk into the macro |
 | DLY[2:0] | input | On-time code, static, VDDC or GND; default 3'b100 |
 
-The channel cell (`spice/channel.sp`) is the block that will be drawn, and both instances are cross-wired through two pins of their own:
+The channel cell (`spice/channel.sp`) is drawn as one layout (see Layout above), and both instances are cross-wired through two pins of their own:
 
 | Channel pin | Direction | Description |
 |---|---|---|
@@ -87,7 +104,7 @@ The channel cell (`spice/channel.sp`) is the block that will be drawn, and both 
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, GNU make, Python 3.11 and `signoff`, the sign-off command installed on the project's machines. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, KLayout, ngspice, GNU make, Python 3.11 and `signoff`, the sign-off command installed on the project's machines. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -96,7 +113,7 @@ make rectify    # netlists, then the steady bench at typical: prints PCE, VCR an
 make test       # what CI runs: netlists, pytest, and signoff run on each configuration in signoff/
 ```
 
-`make` creates the Python environment (numpy, scipy, matplotlib, pytest) in `build/venv` on first use, and `.ci/run` checks the tools and then calls `make test`. `make review` runs the review's start-up cases outside CI (`benches/review/`).
+`make` creates the Python environment (numpy, scipy, matplotlib, pytest) in `build/venv` on first use, and `.ci/run` checks the tools and then calls `make test`. `make layout` draws the channel into `build/layout/channel.gds`, `make picture` redraws `doc/channel_layout.png` from it, and `make straps` prints the switch path's strap and via resistance. `make review` runs the review's start-up cases outside CI (`benches/review/`), on the schematic channel.
 
 ## Layout of the repository
 
@@ -104,18 +121,19 @@ make test       # what CI runs: netlists, pytest, and signoff run on each config
 |---|---|
 | `xschem/` | leaf cells, one block a schematic |
 | `spice/` | hand-written levels above them: `channel.sp`, `cumulus_rectifier.sp` |
-| `benches/` | ngspice decks: `steady.sp`, `startup.sp`, and the block benches `delay.sp`, `comparator.sp`, `rearm.sp`, and in `review/` the runs made outside CI |
+| `layout/` | `channel.py`, which draws the channel with the kit's PCells; `picture.py`; `straps.py`, the switch path's resistance |
+| `benches/` | ngspice decks: `steady.sp`, `startup.sp`, the channel's own `channel.sp`, the block benches `delay.sp`, `comparator.sp`, `rearm.sp`, and in `review/` the runs made outside CI |
 | `cumulus/measure.py` | measurement of PCE, VCR, reverse charge, settling, timing and device stress from a bench record |
 | `tests/` | pytest tests of the measurement, and `tests/faults/` with the planted faults |
-| `signoff/` | `cumulus.toml` (the locked rows and the project's own), `crossings.toml`, `pending` |
-| `doc/` | `design_review.rst`, `design_notes.rst` |
+| `signoff/` | `cumulus.toml` (the locked rows and the project's own), `crossings.toml`, `channel.toml` (the drawn channel: DRC, LVS and its bench), `pending` |
+| `doc/` | `design_review.rst`, `design_notes.rst`, `channel_layout.png` (made by `make picture`) |
 
 ## Benches
 
 The bench drives a 250 nH coil with 1.78 ohm in series from a sinusoidal EMF, with 551 pF across the coil terminals, and loads VOUT with R_L and 4.7 nF with 50 mohm in series. VDDC is tied to VOUT, IBIAS is 10 uA from VOUT through a source that stops conducting below 0.2 V across it, and the code pins are tied through 1 kohm. Zero-volt sources measure the pin currents.
 
-`steady` is one 23-cycle transient. It starts with the tank at its zero crossing (both terminals at VOUT, the coil current of the loaded tank) and the output precharged, with the EMF taken from the loaded tank. At the third, seventh and eleventh cycle the run is stopped and corrected: the output gets a one-cycle charge step to the last cycle's VCR times the row's amplitude, and the EMF is set for the input power that this output needs, through the tank, scaled from the second correction on by what the last EMF really gave. The last ten cycles are measured. `cumulus.measure` fails the record when the amplitude is more than 1% off, when VOUT moves more than 0.5% across the measured cycles, when VOUT is still more than 5 mV from its settled value (the slope of the cycle means times the output's time constant, C_L (R_L || 1 kohm), the source resistance bounded from a load step at typical that gave about 640 ohm), or when the record is truncated or garbled. A record in which a switch misses pulses is a failing circuit, which the bench need not settle, so if it fails those checks it still gives its pulse figures (and no others) for the function rows. `startup` is one 15 us run from 0 V, and its final output is the mean of its last ten cycles.
+`steady` is one 23-cycle transient. It starts with the tank at its zero crossing (both terminals at VOUT, the coil current of the loaded tank), the output precharged and the bias line at 0.9 V, with the EMF taken from the loaded tank. At the third, seventh and eleventh cycle the run is stopped and corrected: the output gets a one-cycle charge step to the last cycle's VCR times the row's amplitude, and the EMF is set for the input power that this output needs, through the tank, scaled from the second correction on by what the last EMF really gave. The last ten cycles are measured. `cumulus.measure` fails the record when the amplitude is more than 1% off, when VOUT moves more than 0.5% across the measured cycles, when VOUT is still more than 5 mV from its settled value (the slope of the cycle means times the output's time constant, C_L (R_L || 1 kohm), the source resistance bounded from a load step at typical that gave about 640 ohm), or when the record is truncated or garbled. A record in which a switch misses pulses is a failing circuit, which the bench need not settle, so if it fails those checks it still gives its pulse figures (and no others) for the function rows. `startup` is one 15 us run from 0 V, and its final output is the mean of its last ten cycles.
 
 PCE is the power into the load network over the power into AC_P and AC_N. VCR is the settled output over the measured amplitude, and vout_v is that VCR times the row's amplitude. Reverse charge is the charge a switch passes from AC to PGND over its forward charge, in the worst single cycle of either switch. A missed pulse is any cycle in which a switch gate does not rise exactly once, and both_on_ns is the time both switch gates spend above 0.4 V together.
 
-Every run uses gear integration with reltol 1e-4 and chgtol 1e-12, and the start-up run reltol 1e-3 with the default chgtol and trtol 12 at a 0.2 ns step; the design notes give the accuracy of each against tighter runs and why. The block benches run one cell with its real neighbours: `delay.sp` the delay cell fed from a bias_mirror and loaded by both latches, at every code, `comparator.sp` and `rearm.sp` their cells with a terminal driven through a source impedance. On these benches the corner's vdd is VDDC.
+Every run uses gear integration with reltol 1e-4 and chgtol 1e-12, the steady run a 0.25 ns maximum step, and the start-up run reltol 1e-3 with the default chgtol and trtol 12 at a 0.25 ns step; the design notes give the accuracy of each against tighter runs and why. `channel` runs the channel alone for four cycles: its terminal is driven through 9.1 ohm by a clipped sine fitted to the terminal of the steady bench at typical, 3.3 V and 1 kohm, VDDC is 0.897 of the amplitude through 2 ohm, the bias line comes from a diode-connected device fed 10 uA with the bias mirror's MIM capacitor, and bias-good is released after 60 ns. It prints the switch gate's pulse width and its closing time against the source's zero crossing, the gate's rise time, the terminal's lowest voltage while the switch is on, and the number of pulses. The block benches run one cell with its real neighbours: `delay.sp` the delay cell fed from a bias_mirror and loaded by both latches, at every code, `comparator.sp` and `rearm.sp` their cells with a terminal driven through a source impedance. On these benches the corner's vdd is VDDC.
