@@ -58,7 +58,7 @@ rectify: netlist layout $(PYTHON)
 	signoff sim signoff/cumulus.toml steady --corner typical --samples 0
 
 # start-up cases of the design review, outside CI
-review: netlist layout $(PYTHON)
+review: netlist $(PYTHON)
 	signoff sim benches/review/review.toml latched dip --out build/signoff/review
 
 clean:

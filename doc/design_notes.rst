@@ -610,6 +610,27 @@ and 136.3 CPU minutes, show how much the machine alone moves the figure, so
 the margin is small. Fewer fingers in the drawing would give the most back,
 once the steady bench's last correction is steadier.
 
+First checks of the drawing
+---------------------------
+
+The first runs of ``signoff run signoff/channel.toml --only drc`` on the
+drawing found thick-oxide gaps of 0.06 um between the devices' own
+ThickGateOx (TGO.e), Metal2 and Metal3 via pads under the minimum area
+(M2.d, M3.d), stripes of 0.3 um devices too small with their via pad (M1.d),
+Via1 at the tap rails' ends without their end-cap (V1.c1), and contacts and
+pSD too close where the ring's sides met the rail (Cnt.b, pSD.b). Each row
+now has one continuous ThickGateOx, the pads are 0.5 um tall, the ring's sides
+stand 0.3 um clear of the rail with pSD and Metal1 bridging the gap, and the
+rail vias start 0.4 um in. The first LVS left the re-arm sense's isolated
+PMOS source off its track, since a terminal on its own well had been taken
+for a rail; it now both ties to its well's tap and rises to its track.
+
+The channel's rows first failed with "bias_mirror has no layout yet": the
+bench fed the channel from the bias_mirror cell, which is not drawn, so its
+rows could only be met on the schematic. The bench now makes the bias line as
+the mirror does, with a diode-connected device and the mirror's MIM
+capacitor, and releases bias-good from a source through 1 kohm after 60 ns.
+
 The switch path's resistance
 ----------------------------
 
@@ -620,7 +641,7 @@ parasitic tables). The drain and source stripes are Metal2 to Metal4 over the
 fingers, joined to Metal2 to Metal5 plates above and below the device and to
 TopMetal1 strips at the cell's edges. At the kit's typical values the path
 from the fingers to the ac and pgnd strips is 0.370 ohm (0.189 on ac, 0.181 on
-pgnd), under the 0.5 ohm budget. At the kit's high-end values it is
+pgnd, ``make straps`` on commit b896209), under the 0.5 ohm budget. At the kit's high-end values it is
 0.627 ohm, over it. The contacts and Via1, fixed by the PCell's finger width
 and the stripe width that the spacing rules allow, are 0.22 ohm of the
 typical figure.

@@ -448,7 +448,7 @@ def place_channel():
         if net in stubs:
             assert any(tie == net for kind in "pn" for tie, _ in ties[kind]), f"{net} has a track but no tie to its rail"
 
-    # tracks, packed by their left ends
+    # tracks
     spans = {}
     for net, points in stubs.items():
         xs = [x for _, x in points]

@@ -56,7 +56,7 @@ Whole-circuit figures come from the extracted channel: both channel instances ru
 | Channel: terminal's lowest voltage while the switch is on | at least -0.24 V | -0.167 V | fast_hot | -0.158 V | extracted channel | met |
 | Channel: gate pulses over three dips | 3 | 3 | | 3 | extracted channel | met |
 | Channel: DRC (kit's KLayout deck), LVS | 0 violations, match | 0, match | | | layout | met |
-| Switch path's strap and via resistance | under 0.5 ohm | | | 0.370 ohm | layout, `make straps` | met at typical values |
+| Switch path's strap and via resistance | under 0.5 ohm | 0.627 ohm | kit's high-end values | 0.370 ohm | layout, `make straps` on commit b896209 | met at typical values only |
 | Delay-cell on-time at 3'b100, VDDC 1.2 V | at most 12 ns | 9.18 ns | slow_cold | 7.90 ns | schematic | met |
 | VCR at the crossings, 3.3 V peak | at least 0.88 | 0.875 | slow_hot | | extracted | missed, pending |
 | Output voltage at the crossings, 3.3 V peak | at most 3.0 V | 3.010 V | fast_cold | | extracted | missed, pending |
@@ -75,7 +75,7 @@ The whole `.ci/run` of commit b896209 took 136.3 CPU minutes (user 135.6, system
 
 ## Layout
 
-`layout/channel.py` draws the channel as one cell, 222.4 by 25.0 um (5,551 um2), with the kit's PCells: a row of PMOS under the VDDC tap rail, a row of NMOS over the GND rail, and Metal3 tracks between them, which each terminal reaches on Metal2 (PMOS) or Metal4 (NMOS). The comparator sits at the left behind its own ptap ring, its input pair and its mirror in one row each between dummies, with the pulse latch right of the ring. The NMOS switch (16 fingers of 10 um) sits at the right in its own ptap ring, with its source and drain strapped on Metal2 to Metal5 to TopMetal1 strips at its edges. The coil terminal's sense wire takes the lowest track with a GND track beside it. Every port is labelled in the top cell: ac and pgnd on TopMetal1, vddc on Metal2, gnd on Metal1, the rest on their Metal3 tracks. The extraction holds 606 fF of wiring capacitance.
+`layout/channel.py` draws the channel as one cell, 222.4 by 25.0 um (5,551 um2), with the kit's PCells: a row of PMOS under the VDDC tap rail, a row of NMOS over the GND rail, and Metal3 tracks between them, which each terminal reaches on Metal2 (PMOS) or Metal4 (NMOS). The comparator sits at the left behind its own ptap ring, its input pair and its mirror in one row each between dummies, with the pulse latch right of the ring. The NMOS switch (16 fingers of 10 um) sits at the right in its own ptap ring, with its source and drain strapped on Metal2 to Metal5 to TopMetal1 strips at its edges. The coil terminal's sense wire takes the lowest track with a GND track beside it. Every port is labelled in the top cell: ac and pgnd on TopMetal1, vddc on Metal2, gnd on Metal1, the rest on their Metal3 tracks. In the CI run of commit b896209 its extraction held 606 fF of wiring capacitance (the figure channel.wiring_fF), and `signoff` gave its area as 5,551 um2.
 
 ![The drawn channel](doc/channel_layout.png)
 
