@@ -245,20 +245,22 @@ class Switch:
         self.forward = []
         self.early = []
         self.late = []
-        self.window = []
-        self.margin = []
+        self.opening = []
 
 
-def opening_margin(cycle_time, current, threshold, rises, gate_falls, cycle_end):
-    drops = crossings(cycle_time, current - threshold, rising=False)
-    if not len(drops) or not len(rises):
+def open_current(cycle_time, current, rises, gate_falls, cycle_end):
+    """Switch current at the gate's fall through VDDC/2, in percent of the cycle's peak.
+
+    The opening cuts the current off, so we read it at the gate edge and not
+    from the current's own fall, which only shows the switch turning off.
+    """
+    peak = np.max(current)
+    if not len(rises) or peak <= 0:
         return None
-    zeros = crossings(cycle_time, current, rising=False)
-    zeros = zeros[zeros >= drops[-1]]
     gate_off = within(gate_falls, rises[0], cycle_end)
-    if len(zeros) and len(gate_off):
-        return zeros[0] - gate_off[0]
-    return None
+    if not len(gate_off):
+        return None
+    return 100 * float(sample(cycle_time, current, gate_off[0])) / peak
 
 
 def measure_switch(switch, record, start, end, period, offset):
@@ -292,8 +294,7 @@ def measure_switch(switch, record, start, end, period, offset):
             continue
         cycle_time, cycle_current = clip(rolled_time, current, cycle_start, cycle_end)
         switch.forward.append(positive_area(cycle_time, cycle_current))
-        window = time_above(cycle_time, cycle_current - threshold)
-        switch.window.append(window if window > 0 else None)
+        switch.opening.append(open_current(cycle_time, cycle_current, rises, gate_falls, cycle_end))
 
         # reverse charge around the forward start
         if cycle_current[0] > threshold:
@@ -303,10 +304,6 @@ def measure_switch(switch, record, start, end, period, offset):
             forward_start = starts[0] if len(starts) else cycle_end
         switch.early.append(positive_area(*clip(cycle_time, -cycle_current, cycle_start, forward_start)))
         switch.late.append(positive_area(*clip(cycle_time, -cycle_current, forward_start, cycle_end)))
-
-        switch.margin.append(
-            opening_margin(cycle_time, cycle_current, threshold, rises, gate_falls, cycle_end)
-        )
 
 
 def switches_of(record, with_current):
@@ -449,19 +446,18 @@ def steady(record, freq, amplitude, tstop, tau):
         figures.append(("reverse_late_pct", reverse_pct * late / split if split > 0 else 0.0))
     figures.append(("missed_pulses", sum(switch.missed for switch in switches)))
 
-    # timing, with the dead cycles left out of the current figures
-    timing = {
-        "window_ns": live_values(switches, shares, "window"),
-        "close_ns": [value for switch in switches for value in switch.close],
-        "off_margin_ns": live_values(switches, shares, "margin"),
-    }
-    for name, values in timing.items():
-        if not values:
-            notes.append(f"no cycle has the edges for {name}, left out")
-        elif name == "off_margin_ns":
-            figures.append((name, 1e9 * min(values)))
-        else:
-            figures.append((name, 1e9 * float(np.mean(values))))
+    # closing and opening, with the dead cycles left out of the current figures
+    close = [value for switch in switches for value in switch.close]
+    if close:
+        figures.append(("close_ns", 1e9 * float(np.mean(close))))
+    else:
+        notes.append("no cycle has the edges for close_ns, left out")
+    opening = live_values(switches, shares, "opening")
+    if opening:
+        figures.append(("open_current_pct", min(opening)))
+        figures.append(("open_current_best_pct", max(opening)))
+    else:
+        notes.append("no cycle has the edges for open_current_pct, left out")
 
     figures.append(("both_on_ns", 1e9 * both_on_time(record, start, end)))
     figures.extend(device_stress(record, start, end))

@@ -65,6 +65,10 @@ def gate_voltage(phase):
     return VDDC * np.clip(np.minimum((phase - on) / RAMP, (off - phase) / RAMP), 0.0, 1.0)
 
 
+# current left at the nominal gate fall, in percent of the peak
+NOMINAL_OPEN = 100 * np.sin(np.pi * (GATE[1] - RAMP / 2 - FORWARD[0]) / (FORWARD[1] - FORWARD[0]))
+
+
 def expected_reverse(early, late):
     first, last = FORWARD
     return 100 * (early + late) * LOBE / (last - first)
@@ -184,11 +188,10 @@ def test_nominal_figures(tmp_path, capsys):
     assert figures["reverse_late_pct"] == pytest.approx(expected_reverse(0, 0.2), rel=0.01)
 
     close = (GATE[0] + RAMP / 2) / OMEGA * 1e9
-    margin = (FORWARD[1] - (GATE[1] - RAMP / 2)) / OMEGA * 1e9
-    width = (FORWARD[1] - FORWARD[0]) * (1 - 2 * np.arcsin(measure.FORWARD_THRESHOLD) / np.pi)
     assert figures["close_ns"] == pytest.approx(close, abs=0.05)
-    assert figures["off_margin_ns"] == pytest.approx(margin, abs=0.05)
-    assert figures["window_ns"] == pytest.approx(width / OMEGA * 1e9, abs=0.05)
+    assert figures["open_current_pct"] == pytest.approx(NOMINAL_OPEN, abs=0.1)
+    assert figures["open_current_best_pct"] == pytest.approx(NOMINAL_OPEN, abs=0.1)
+    assert "window_ns" not in figures and "off_margin_ns" not in figures
 
     assert figures["both_on_ns"] == 0
     assert figures["switch_vds_max_v"] == pytest.approx(terminal(AMPLITUDE), rel=1e-3)
@@ -291,6 +294,7 @@ def test_dead_cycle(tmp_path, capsys):
     assert figures["missed_pulses"] == 0
     assert "reverse_early_pct" not in figures
     assert "switch N" in error and "1 of 10" in error
+    assert figures["open_current_pct"] == pytest.approx(NOMINAL_OPEN, abs=0.1)
 
 
 def test_dead_switch(tmp_path, capsys):
@@ -313,6 +317,80 @@ def test_dead_switch_reported_from_an_unsettled_record(tmp_path, capsys):
     assert figures["missed_pulses"] == 10
     assert "pce_pct" not in figures and "reverse_pct" not in figures
     assert "amplitude" in error and "only the pulse figures" in error
+
+
+# current at the opening
+
+def cut_phase(share):
+    """Phase at which the forward half sine has fallen to share of its peak."""
+    first, last = FORWARD
+    return last - (last - first) * np.arcsin(share) / np.pi
+
+
+def cut_switch(columns, side, cuts):
+    """Switch whose gate falls through VDDC/2 at the phase that cuts gives its cycle.
+
+    The current keeps its shape until the gate is fully off and then drops to
+    zero, so that no kink sits next to the sampled crossing.
+    """
+    angle = OMEGA * columns["time"] + PHASE
+    shift = np.pi if side == "p" else 0.0
+    phase = np.mod(angle - shift, 2 * np.pi)
+    cycle = np.floor((angle - shift) / (2 * np.pi))
+    cut = np.full(angle.shape, cuts.get("usual", GATE[1] - RAMP / 2))
+    for number, value in cuts.items():
+        if number != "usual":
+            cut[cycle == number] = value
+
+    on = GATE[0]
+    columns[f"v_ng{side}"] = VDDC * np.clip(
+        np.minimum((phase - on) / RAMP, (cut + RAMP / 2 - phase) / RAMP), 0.0, 1.0
+    )
+    columns[f"i_pg{side}"] = columns[f"i_pg{side}"] * np.clip((cut + RAMP - phase) / (RAMP / 2), 0.0, 1.0)
+    return columns
+
+
+def test_opening_at_half_peak(tmp_path, capsys):
+    columns = steady_columns()
+    for side in ("p", "n"):
+        cut_switch(columns, side, {"usual": cut_phase(0.5)})
+    code, figures, error = run_steady(capsys, write_record(tmp_path / "half.dat", columns))
+    assert code == 0, error
+    assert figures["open_current_pct"] == pytest.approx(50, abs=0.5)
+    assert figures["open_current_best_pct"] == pytest.approx(50, abs=0.5)
+    assert figures["missed_pulses"] == 0
+
+
+def test_opening_after_reversal(tmp_path, capsys):
+    late = 0.3
+    columns = steady_columns(reverse_p=(0.1, late), reverse_n=(0.1, late))
+    for side in ("p", "n"):
+        cut_switch(columns, side, {"usual": FORWARD[1] + LOBE / 2})
+    code, figures, error = run_steady(capsys, write_record(tmp_path / "reversed.dat", columns))
+    assert code == 0, error
+    assert figures["open_current_pct"] == pytest.approx(-100 * late, abs=0.5)
+    assert figures["open_current_best_pct"] == pytest.approx(-100 * late, abs=0.5)
+
+
+@pytest.mark.parametrize("low, high", [
+    (("p", 15), ("p", 22)),
+    (("p", 22), ("p", 15)),
+    (("n", 16), ("n", 21)),
+    (("n", 21), ("n", 16)),
+    (("p", 19), ("n", 19)),
+    (("n", 19), ("p", 19)),
+])
+def test_opening_extremes_in_either_order(tmp_path, capsys, low, high):
+    columns = steady_columns(reverse_p=(0.1, 0.4), reverse_n=(0.1, 0.4))
+    cuts = {"p": {"usual": cut_phase(0.3)}, "n": {"usual": cut_phase(0.3)}}
+    cuts[low[0]][low[1]] = FORWARD[1] + LOBE / 2
+    cuts[high[0]][high[1]] = cut_phase(0.7)
+    for side in ("p", "n"):
+        cut_switch(columns, side, cuts[side])
+    code, figures, error = run_steady(capsys, write_record(tmp_path / "extremes.dat", columns))
+    assert code == 0, error
+    assert figures["open_current_pct"] == pytest.approx(-40, abs=0.5)
+    assert figures["open_current_best_pct"] == pytest.approx(70, abs=0.5)
 
 
 def test_extra_gate_pulse_counts(tmp_path, capsys):
