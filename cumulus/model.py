@@ -2,13 +2,15 @@
 
 The coil current and the tank voltage are the states, and the rectifier is an
 algebraic branch across the tank: a PMOS of the pair in series with the other
-terminal's switch channel and drain diode. The switch gates come from the
+terminal's switch, whose channel follows its gate and which still conducts as
+a diode from PGND once its terminal falls below ground. The switch gates come from the
 comparator's trip level, delay and on-time, and the output is a DC level set by
 charge balance. A half cycle is integrated and solved for half-wave symmetry,
 for the requested amplitude and for the output's charge balance together.
 """
 
 import argparse
+import dataclasses
 import json
 import math
 import sys
@@ -166,6 +168,15 @@ class Blocks:
         return float(low + share * (high - low))
 
 
+def with_offset(blocks, shift_v):
+    """Blocks whose comparators trip shift_v higher, as a mismatched input pair would.
+
+    The spread of the trip level (trip_sigma_v) moves the closing time by about
+    shift_v over the terminal's slew, which is what the mismatch samples see.
+    """
+    return dataclasses.replace(blocks, trip_v=blocks.trip_v + shift_v)
+
+
 # operating point
 
 def resistance_scale(temp_c, reference_c):
@@ -243,11 +254,13 @@ def point_at(blocks, vddc, temp_c):
 class Branch:
     """One conduction path: a PMOS of the pair to VOUT and the low terminal's switch.
 
-    With u the voltage across the low terminal's switch (PGND above AC), w its drain
-    junction's own voltage and d the junction current,
+    With u the voltage across the low terminal's switch (PGND above AC), w the
+    voltage across its diode and d the diode current,
         u = w + R_d d,   i = g u + d,   v = VOUT + R_p i + u,
     where v is the tank voltage across this path and g the channel conductance.
-    The PMOS and the switch channel conduct both ways, so a closed switch with v
+    The diode is what an off switch shows with its terminal below ground: in the
+    kit's model that current flows through the channel to PGND, not through the
+    body junction, so it counts as switch current. The PMOS and the switch channel conduct both ways, so a closed switch with v
     below VOUT drives current back out of the output. Given v, w is found by Newton.
     """
 
@@ -569,8 +582,10 @@ def figures(half, point, vout, emf, amplitude, rload, temp_c):
         "control": point.control_w,
     }
 
-    # switch N over its cycle: this half, then switch P's half mirrored
-    current = np.concatenate([records["switch_n"], records["switch_p"][1:]])
+    # switch N over its cycle, as its PGND pin carries it: this half, then
+    # switch P's half mirrored
+    current = np.concatenate([records["switch_n"] + records["diode_n"],
+                              records["switch_p"][1:] + records["diode_p"][1:]])
     cycle_time = np.concatenate([time, time[1:] + PERIOD / 2])
     forward = np.trapezoid(np.maximum(current, 0), cycle_time)
     reverse = np.maximum(-current, 0)

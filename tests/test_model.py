@@ -144,6 +144,15 @@ def test_earlier_close_raises_early_reverse(typical):
     assert earlier.reverse_early_pct > typical.reverse_early_pct + 0.1
 
 
+def test_offset_spread_moves_the_closing(typical):
+    blocks = model.Blocks.load(BLOCKS)
+    higher = model.solve(model.with_offset(blocks, 0.1), AMPLITUDE, RLOAD)
+    lower = model.solve(model.with_offset(blocks, -0.1), AMPLITUDE, RLOAD)
+    assert higher.close_ns < typical.close_ns - 0.4
+    assert lower.close_ns > typical.close_ns + 0.4
+    assert model.with_offset(blocks, 0.0).trip_v.tolist() == blocks.trip_v.tolist()
+
+
 def test_early_opening_leaves_current_flowing():
     early = model.solve(blocks_with(ontime_ns=6.0), AMPLITUDE, RLOAD)
     assert early.open_current_pct > 20.0
