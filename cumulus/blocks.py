@@ -397,12 +397,13 @@ def switch_blocks(context, log):
 
 
 def terminal_block(context, log):
-    return {"terminal_pf": figures_of("terminal", "", {"vddc": VDDC[-1]}, context, log, "terminal_pf")}
+    terminal, switch = figures_of("terminal", "", {"vddc": VDDC[-1]}, context, log, "terminal_pf", "switch_cds_pf")
+    return {"terminal_pf": terminal, "switch_cds_pf": switch}
 
 
 KEYS = ["corner", "temp_c", "vddc_v", "slew_v_per_ns", "trip_v", "trip_sigma_v", "delay_ns", "ontime_ns",
         "gate_rise_ns", "gate_fall_ns", "switch_vth_v", "switch_ron_ohm", "pair_ron_ohm", "diode_is_a",
-        "diode_n", "diode_r_ohm", "channel_idle_uw", "channel_pulse_pj", "bias_uw", "terminal_pf"]
+        "diode_n", "diode_r_ohm", "channel_idle_uw", "channel_pulse_pj", "bias_uw", "terminal_pf", "switch_cds_pf"]
 
 
 def simulate(context, log):

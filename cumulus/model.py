@@ -48,7 +48,7 @@ LIST_KEYS = (
 )
 FLOAT_KEYS = (
     "temp_c", "trip_sigma_v", "switch_vth_v", "diode_is_a", "diode_n", "diode_r_ohm",
-    "terminal_pf",
+    "terminal_pf", "switch_cds_pf",
 )
 
 
@@ -96,6 +96,7 @@ class Blocks:
     channel_pulse_pj: np.ndarray
     bias_uw: np.ndarray
     terminal_pf: float
+    switch_cds_pf: float
 
     @classmethod
     def load(cls, path):
@@ -141,7 +142,7 @@ class Blocks:
         positive = ("switch_ron_ohm", "pair_ron_ohm", "ontime_ns", "diode_is_a", "diode_n")
         not_negative = (
             "gate_rise_ns", "gate_fall_ns", "channel_idle_uw", "channel_pulse_pj", "bias_uw",
-            "diode_r_ohm", "terminal_pf", "trip_sigma_v",
+            "diode_r_ohm", "terminal_pf", "switch_cds_pf", "trip_sigma_v",
         )
         for name in positive:
             if np.any(np.asarray(values[name]) <= 0):
@@ -160,7 +161,10 @@ class Blocks:
         return float(np.interp(vddc, self.vddc_v, getattr(self, name)))
 
     def delay_at(self, vddc, slew):
-        """Delay in ns, linear in VDDC and slew, held at the ends of both tables."""
+        """Delay in ns, linear in VDDC and in the terminal's slope at its zero crossing.
+
+        Both tables are held at their ends.
+        """
         low = np.interp(vddc, self.vddc_v, self.delay_ns[:, 0])
         high = np.interp(vddc, self.vddc_v, self.delay_ns[:, 1])
         share = (slew - self.slew_v_per_ns[0]) / (self.slew_v_per_ns[1] - self.slew_v_per_ns[0])
@@ -218,11 +222,21 @@ class Point:
     diode_nvt: float
     diode_ohm: float
     terminal_f: float
+    switch_cds: float
     control_w: float
     blocks: Blocks = field(repr=False)
 
     def delay(self, slew):
-        return 1e-9 * self.blocks.delay_at(self.vddc, slew * 1e-9)
+        """Delay for a terminal that falls at slew (V/s) through the trip level.
+
+        The delay table is taken on a sine-shaped terminal and indexed by its
+        slope at the zero crossing. The sine VDDC - A sin(wt) with this slope at
+        the trip level has A^2 = (slew/w)^2 + (VDDC - trip)^2, and its slope at
+        zero is w sqrt(A^2 - VDDC^2).
+        """
+        square = (slew / OMEGA) ** 2 + (self.vddc - self.trip) ** 2 - self.vddc ** 2
+        at_zero = OMEGA * math.sqrt(max(square, 0.0))
+        return 1e-9 * self.blocks.delay_at(self.vddc, at_zero * 1e-9)
 
 
 def point_at(blocks, vddc, temp_c):
@@ -244,6 +258,7 @@ def point_at(blocks, vddc, temp_c):
         diode_nvt=blocks.diode_n * BOLTZMANN_OVER_Q * (temp_c + ZERO_C),
         diode_ohm=scale * blocks.diode_r_ohm,
         terminal_f=1e-12 * blocks.terminal_pf,
+        switch_cds=1e-12 * blocks.switch_cds_pf,
         control_w=control,
         blocks=blocks,
     )
@@ -582,9 +597,13 @@ def figures(half, point, vout, emf, amplitude, rload, temp_c):
         "control": point.control_w,
     }
 
-    # switch N over its cycle, as its PGND pin carries it: this half, then
-    # switch P's half mirrored
-    current = np.concatenate([records["switch_n"] + records["diode_n"],
+    # Switch N over its cycle, as its PGND pin carries it: this half, then
+    # switch P's half mirrored, where terminal N stays at VOUT. The terminal's
+    # swing drives current through the switch's own drain-to-PGND capacitance,
+    # forward as it falls and back as it rises after the opening. It carries no
+    # energy, but the bench's reverse charge counts it.
+    displacement = -point.switch_cds * np.gradient(records["terminal"], time)
+    current = np.concatenate([records["switch_n"] + records["diode_n"] + displacement,
                               records["switch_p"][1:] + records["diode_p"][1:]])
     cycle_time = np.concatenate([time, time[1:] + PERIOD / 2])
     forward = np.trapezoid(np.maximum(current, 0), cycle_time)

@@ -33,7 +33,7 @@ def ideal_blocks(ontime_ns):
         trip_v=0.0, delay_ns=0.0, ontime_ns=ontime_ns, gate_rise_ns=0.0, gate_fall_ns=0.0,
         switch_vth_v=0.0, switch_ron_ohm=0.2, pair_ron_ohm=0.2,
         diode_is_a=1e-15, diode_n=1.0, diode_r_ohm=0.0,
-        channel_idle_uw=0.0, channel_pulse_pj=0.0, bias_uw=0.0, terminal_pf=0.0,
+        channel_idle_uw=0.0, channel_pulse_pj=0.0, bias_uw=0.0, terminal_pf=0.0, switch_cds_pf=0.0,
     )
 
 
@@ -151,6 +151,16 @@ def test_offset_spread_moves_the_closing(typical):
     assert higher.close_ns < typical.close_ns - 0.4
     assert lower.close_ns > typical.close_ns + 0.4
     assert model.with_offset(blocks, 0.0).trip_v.tolist() == blocks.trip_v.tolist()
+
+
+def test_switch_capacitance_returns_its_charge(typical):
+    """The terminal's swing moves about C dV through the switch each way."""
+    none = model.solve(blocks_with(switch_cds_pf=0.0), AMPLITUDE, RLOAD)
+    returned = 1e-12 * 0.13 * typical.vout_v
+    records, time = typical.waveform.records, typical.waveform.time
+    forward = np.trapezoid(np.maximum(records["switch_n"] + records["diode_n"], 0), time)
+    assert typical.reverse_late_pct - none.reverse_late_pct == pytest.approx(100 * returned / forward, rel=0.2)
+    assert typical.pce_pct == none.pce_pct
 
 
 def test_early_opening_leaves_current_flowing():

@@ -1,4 +1,5 @@
-* coil terminal capacitance at half the output voltage: channel, pair and wiring
+* coil terminal capacitance at half the output voltage: channel, pair and wiring,
+* and the part of it that the switch returns through its PGND pin
 .param vddc=3.0 rate=0.01e9 step=0.1
 .param high={vddc/2 + step} low={vddc/2 - step}
 .param ramp={2*step/rate} tstop={30n + 2*ramp}
@@ -18,7 +19,8 @@ Vac ac 0 pwl(0 0 5n {high} 20n {high} {20n + ramp} {low} {25n + ramp} {low} {25n
 
 * channel held reset, switch off
 xpair ac ac_n vout pmos_pair
-xchannel ac vout 0 0 0 0 vout vout 0 0 gate_on 0 channel
+Vspgnd 0 pgnd 0
+xchannel ac vout 0 pgnd 0 0 vout vout 0 0 gate_on 0 channel
 xwac ac 0 cparasitic C=50f
 
 .control
@@ -33,5 +35,12 @@ meas tran falling avg i(vac) from=$&fall_start to=$&fall_end
 meas tran rising avg i(vac) from=$&rise_start to=$&rise_end
 let capacitance = (falling - rising)/(2*rate)*1e12
 echo "terminal_pf = $&capacitance"
+
+* Vspgnd carries current into PGND while the terminal rises, as the bench's
+* reverse charge counts it.
+meas tran pgnd_falling avg i(vspgnd) from=$&fall_start to=$&fall_end
+meas tran pgnd_rising avg i(vspgnd) from=$&rise_start to=$&rise_end
+let switch_capacitance = (pgnd_falling - pgnd_rising)/(2*rate)*1e12
+echo "switch_cds_pf = $&switch_capacitance"
 .endc
 .end
