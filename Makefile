@@ -12,7 +12,7 @@ CONFIGS := signoff/cumulus.toml $(filter-out signoff/cumulus.toml %.limits.toml,
 # post-processing scripts of the benches call python3 from the environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist layout picture straps venv pytest signoff test rectify review clean
+.PHONY: all netlist layout picture straps venv pytest signoff test rectify model review clean
 
 all: netlist layout
 
@@ -56,6 +56,10 @@ test: netlist pytest signoff
 
 rectify: netlist layout $(PYTHON)
 	signoff sim signoff/cumulus.toml steady --corner typical --samples 0
+
+# block simulations, the model and one steady run, at typical
+model: netlist layout $(PYTHON)
+	signoff sim signoff/cumulus.toml model --corner typical
 
 # start-up cases of the design review, outside CI
 review: netlist $(PYTHON)

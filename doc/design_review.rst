@@ -7,7 +7,8 @@ at the worst corner, simulation cost) and reported only faults that could be
 shown with a failing case. The table keeps each case, what was changed, and the
 run or test that now covers it. The first cut of the circuit was reviewed in
 turn, and the plan's revision after it once more, and their findings follow in
-two more tables, and the drawn channel's in a last one. Statuses are as of
+two more tables, then the drawn channel's, and the review of the drawn
+channel's results in a last one. Statuses are as of
 the whole CI run named in the README, with both channels on the extracted
 netlist of the drawn channel, unless a row names another run.
 
@@ -32,7 +33,7 @@ First review
        delay cell is starved from the bias mirror alone and senses its ramp
        with an NMOS threshold. The gate must fall between the current peak
        plus 0.5 ns and the current zero minus 1 ns.
-     - steady at both points: window_ns, off_margin_ns, reverse_pct. Window 8.6 to 10.3 ns over the corners, the crossings and both points; reverse charge at most 2.28% in the worst cycle (slow_cold, 2.2 V), on the extracted channel in the CI run of commit b896209. The on-time now tracks the corners (findings 17 and 21).
+     - steady at both points: open_current_pct and reverse_pct (window_ns and off_margin_ns until finding 29). Window 8.6 to 10.3 ns over the corners, the crossings and both points, and reverse charge at most 2.28% in the worst cycle (slow_cold, 2.2 V), on the extracted channel in the CI run of commit b896209. The on-time now tracks the corners (findings 17 and 21).
    * - 2
      - The falling terminal slews at the full differential rate (about
        0.12 V/ns at 3.3 V), so an offset of 0.15 to 0.25 V buys only 1.2 to
@@ -352,3 +353,60 @@ statuses are from the CI run named in the README.
        design notes).
      - The CI run named in the README: 136.3 CPU minutes. The same tree took
        158.2 in an earlier run, so the margin is small.
+
+Results of the drawn channel
+----------------------------
+
+The results of the drawn channel were reviewed against what the model and
+the datasheet will need from them. Findings 30 and 31 concern the sweeps and
+the datasheet, which are not built yet, and are added with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - 29
+     - window_ns and off_margin_ns were taken from the switch's own current,
+       which the opening cuts off. At typical, 3.3 V and 1 kohm the switch
+       opened with about half of its 17 mA peak still flowing while
+       off_margin_ns read +0.31 ns, and at slow_cold, 2.2 V it opened after
+       the current had reversed.
+     - model and datasheet figures mean something else
+     - open_current_pct replaces both: the switch current at the gate's fall
+       through VDDC/2 as a share of that cycle's peak, negative once
+       reversed, worst and best over the measured cycles. The model gives the
+       same figure.
+     - pytest (a half sine cut at half its peak gives 50%, one cut past its
+       zero a negative share, extremes in either order); every steady run
+       prints it. Built: 34.2% at typical, 3.3 V, 29.5% at worst over the
+       corners, and -0.24% at slow_cold, 2.2 V, where the switch opens just
+       after the current has reversed (CI run of commit 777364c). The model
+       gives 20.1% at typical, because it opens the switch later (design
+       notes).
+   * - 32
+     - The settled-output acceptance sits close to its edge: the forty steady
+       records of one whole run had -3.2 to +2.5 mV still to go against
+       5 mV, and a drawing with fewer fingers pushed two records out (-5.1
+       and -10.2 mV).
+     - spurious CI failures, blocks cheaper layouts
+     - A steadier last correction, with the acceptance unchanged. Three were
+       tried and none narrowed the spread, so the bench is unchanged. The
+       spread comes from the solver: at the 0.25 ns step the mismatch
+       samples' closing times jitter by up to 0.1 ns from cycle to cycle,
+       and a 0.125 ns step removes it at twice the cost (design notes).
+     - settle_mv in every steady run. Open: in the CI run of commit 777364c
+       the forty records had -3.20 to +2.50 mV to go, unchanged.
+   * - 33
+     - A steady run at fast_cold, 3.3 V and a light load stopped with
+       "timestep too small" on the coil's node, so a sweep over load would
+       have gaps where the circuit is most stressed.
+     - sweeps and datasheet incomplete, a gap read as a pass
+     - Each sweep point that stops becomes a row with its error, and the
+       bench's step control is made to carry through without loosening the
+       tolerances that the rows use.
+     - Open: the sweeps are not built yet (signoff/pending, datasheet).

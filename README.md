@@ -31,7 +31,7 @@ From 0 V the rectifier starts passively through the PMOS pair and the switches' 
 
 ## Results
 
-Whole-circuit figures come from the extracted channel: both channel instances run on the netlist that `signoff` extracts from the drawn channel (the drawn devices with their junctions and the channel's wiring capacitance, no wire resistance), with pmos_pair and bias_mirror on their schematics. The channel's own rows come from its bench on the same extracted netlist, and the block rows from the cells' schematics. All are from the whole CI run of commit b896209 on a fresh clone: `signoff run` of `signoff/cumulus.toml`, `signoff/channel.toml` and `signoff/crossings.toml`. Worst is the worst over the corners typical (tt, 25 C), slow_cold (ss, -20 C) and fast_hot (ff, 85 C), over the 16 mismatch samples at typical, or over the crossings slow_hot (ss, 85 C) and fast_cold (ff, -20 C).
+Whole-circuit figures come from the extracted channel: both channel instances run on the netlist that `signoff` extracts from the drawn channel (the drawn devices with their junctions and the channel's wiring capacitance, no wire resistance), with pmos_pair and bias_mirror on their schematics. The channel's own rows come from its bench on the same extracted netlist, and the block rows from the cells' schematics. All are from the whole CI run of commit 777364c on a fresh clone: `signoff run` of `signoff/cumulus.toml`, `signoff/channel.toml` and `signoff/crossings.toml`. The circuit is that of commit b896209, and every transistor figure below is the same as in its run. Worst is the worst over the corners typical (tt, 25 C), slow_cold (ss, -20 C) and fast_hot (ff, 85 C), over the 16 mismatch samples at typical, or over the crossings slow_hot (ss, 85 C) and fast_cold (ff, -20 C).
 
 | Row | Limit | Worst | At | Typical | From | Status |
 |---|---|---|---|---|---|---|
@@ -58,12 +58,14 @@ Whole-circuit figures come from the extracted channel: both channel instances ru
 | Channel: DRC (kit's KLayout deck), LVS | 0 violations, match | 0, match | | | layout | met |
 | Switch path's strap and via resistance | under 0.5 ohm | 0.627 ohm | kit's high-end values | 0.370 ohm | layout, `make straps` on commit b896209 | met at typical values only |
 | Delay-cell on-time at 3'b100, VDDC 1.2 V | at most 12 ns | 9.18 ns | slow_cold | 7.90 ns | schematic | met |
+| Model PCE against the transistors, 3.3 V peak, 1 kohm | at most 3 points | | | 0.16 points (model 86.45%, transistors 86.61%) | model and extracted | met |
+| Switch current at its opening (gate at VDDC/2), share of the cycle's peak, 3.3 V peak, 1 kohm | no limit | 29.5% (28.3% over mismatch) | slow_cold (samples 2 and 3) | 34.2% | extracted | printed |
+| Switch current at its opening, 2.2 V peak, 2 kohm | no limit | -0.24% (-0.32% over mismatch) | slow_cold (sample 3) | 5.7% | extracted | printed |
 | VCR at the crossings, 3.3 V peak | at least 0.88 | 0.875 | slow_hot | | extracted | missed, pending |
 | Output voltage at the crossings, 3.3 V peak | at most 3.0 V | 3.010 V | fast_cold | | extracted | missed, pending |
 | Reverse charge, missed pulses and overlap at the crossings | 5%, 0, 0 ns | 1.88%, 0, 0 | fast_cold | | extracted | met |
 | Channel gate pulse at the crossings | 8.5 to 10.5 ns | 8.95 to 10.09 ns | fast_cold, slow_hot | | extracted channel | met |
 | Comparator and re-arm benches at the crossings | their rows | all met | | | schematic | met |
-| Model PCE against the transistors | at most 3 points | | | | | not built, pending |
 
 Against its schematic (the same transistors with no wire at all, `signoff sim --schematic` of the same benches outside CI on commit b896209), the extracted channel's gate pulse is about 2.1 ns longer (9.23 to 9.76 ns over the corners, against 7.18 to 7.66 ns) and it closes about 0.5 ns later (-0.03 to +0.26 ns, against -0.54 to -0.27 ns). The channel's latches and delay cell are sized for its drawn wiring (design notes), so the schematic alone is no longer the design point: the steady run at fast_hot, 3.3 V gave PCE 83.8% and VCR 0.855 on the schematic, against 86.1% and 0.895 on the extracted channel, because its shorter pulse opens the switch early. At typical the schematic record missed the 5 mV settling acceptance (-9.8 mV) and gave no figures.
 
@@ -71,7 +73,39 @@ The strap and via resistance is computed by `make straps` from the drawing at th
 
 The device stress at 3.3 V peak, from the same run on the extracted channel: the open switch's drain reaches 3.16 V and its gate-drain 3.16 V (slow_cold), the PMOS pair's source-drain 3.13 V (fast_hot), and its gate-drain the whole differential amplitude, 3.30 V, by construction. All are above the 3.0 V that the model card gives for sg13_hv. Control devices whose node follows a coil terminal see VDDC plus the terminal's undershoot, up to about 3.3 V (read off runs of the cells alone, since no bench figure prints them). The design notes give the devices.
 
-The whole `.ci/run` of commit b896209 took 136.3 CPU minutes (user 135.6, system 0.6) and 23.4 minutes on 8 cores, within the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes. An earlier run of the same tree (commit 73fda87, which differs only in its message) took 158.2 CPU minutes, so the machine's speed alone moves the figure by about 15%, and the budget is met with little margin. The design notes ("CPU time of the drawn channel") give the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
+The whole `.ci/run` of commit 777364c took 98.8 CPU minutes (user 98.3, system 0.4) and 16.0 minutes on 8 cores, within the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes. Its model bench took 2.5 CPU minutes (1.1 for the block simulations, 1.4 for its steady run), and the comparator fault's check 13 s. Earlier whole runs of the same transistor benches took 126.7 to 158.2 CPU minutes in earlier sessions (commits 690c4cb, b896209 and 73fda87), so the machine and its load alone move the figure by more than a third, and a slow machine leaves little margin. The design notes ("CPU time of the drawn channel") give the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
+
+## Model
+
+`cumulus/model.py` is a cycle-level model of the rectifier on its tank, written as its equations read. The coil current and the tank voltage are its states, and the rectifier is a branch across the tank: one PMOS of the pair in series with the low terminal's switch. The switch channel conducts in proportion to its gate's overdrive, and the switch still conducts as a diode from PGND once its terminal falls below ground. The comparator trips where its falling terminal reaches the built-in offset (trip_v), the gate reaches VDDC/2 one delay later, and it falls again after the on-time. The control draws its quiescent power and an energy per cycle from the output. The model solves the periodic steady state for an amplitude, a load and a temperature, with the output set by charge balance and the EMF by the amplitude, and returns PCE, VCR, the settled output, reverse charge, open_current_pct, the closing time and every loss. One operating point takes 2 to 3 CPU seconds.
+
+Its parameters are block results, which `cumulus/blocks.py` simulates at the corner through the decks in `benches/model/`. They are taken at VDDC of 1.8, 2.4 and 3.0 V, which the model interpolates at its own output. The typical column is from the model bench in the CI run of commit 777364c.
+
+| Block result | Taken on | Typical, VDDC 3.0 V |
+|---|---|---|
+| Comparator trip level (the built-in offset) | cg_comparator with its bias mirror, DC sweep of the terminal | 0.315 V |
+| Its one-sigma spread | the kit's mismatch coefficients and the comparator's sizes, weighted by the small-signal values at the trip | 14.9 mV |
+| Delay from the trip level to the switch gate at VDDC/2 | extracted channel, sine-shaped terminal through 9.1 ohm at 0.07 and 0.13 V/ns | 2.14 and 2.05 ns |
+| Gate pulse at VDDC/2, gate rise and fall | the same runs | 9.45, 0.48 and 0.37 ns |
+| Switch and PMOS resistance at 10 mA | nmos_switch at VGS = VDDC, pmos_pair with its gate at 0 V | 9.39 and 11.47 ohm |
+| Off switch below ground, fitted as a diode | nmos_switch with its gate at PGND, at 0.1, 1 and 10 mA | 0.49, 0.62 and 1.07 V |
+| Control: one channel idle, one channel's energy a cycle, bias mirror | the extracted channel runs, bias_mirror | 67.6 uW, 11.2 pJ, 53.5 uW |
+| Terminal capacitance, and the switch's part to PGND | extracted channel, pmos_pair and wiring, at half the output | 1.29 and 0.13 pF |
+
+The model bench (`model`, a command bench in `signoff/cumulus.toml`) runs these block simulations, the model, and one steady run of the whole circuit on the extracted channel at 3.3 V and 1 kohm, and compares their PCE. In the CI run of commit 777364c, at typical:
+
+| Typical, 3.3 V peak, 1 kohm | Model | Transistors (extracted channel) |
+|---|---|---|
+| PCE | 86.45% | 86.61% |
+| VCR | 0.8945 | 0.8979 |
+| Reverse charge, worst cycle | 0.35% (0.39% with the trip level 3 sigma off) | 0.77% |
+| Switch current at its opening, share of the peak | 20.1% | 34.2% |
+| Closing, gate at VDDC/2 against the terminal's zero crossing | +0.17 ns | -0.14 ns |
+| Control power | 0.479 mW | 0.487 mW |
+
+At slow_cold and fast_hot (`signoff sim` of the model bench outside CI, on the same tree) the model gave PCE 86.29% and 85.91% against 86.39% and 86.13%, errors of 0.10 and 0.22 points.
+
+The model predicts the reverse charge of the bench as the bench counts it, including the displacement current of the switch's drain-to-PGND capacitance, which carries no energy. Its closing time and opening current differ from the steady record's, mostly because the steady bench's 0.25 ns step closes the switch about 0.2 ns early (design notes, "Model against the transistors"). The trip level's spread enters as the model's reverse charge with the trip level moved by three sigma either way (reverse_model_3sigma_pct).
 
 ## Layout
 
@@ -113,7 +147,7 @@ make rectify    # netlists, then the steady bench at typical: prints PCE, VCR an
 make test       # what CI runs: netlists, pytest, and signoff run on each configuration in signoff/
 ```
 
-`make` creates the Python environment (numpy, scipy, matplotlib, pytest) in `build/venv` on first use, and `.ci/run` checks the tools and then calls `make test`. `make layout` draws the channel into `build/layout/channel.gds`, `make picture` redraws `doc/channel_layout.png` from it, and `make straps` prints the switch path's strap and via resistance. `make review` runs the review's start-up cases outside CI (`benches/review/`), on the schematic channel.
+`make` creates the Python environment (numpy, scipy, matplotlib, pytest) in `build/venv` on first use, and `.ci/run` checks the tools and then calls `make test`. `make layout` draws the channel into `build/layout/channel.gds`, `make picture` redraws `doc/channel_layout.png` from it, and `make straps` prints the switch path's strap and via resistance. `make model` runs the model bench at typical. `make review` runs the review's start-up cases outside CI (`benches/review/`), on the schematic channel.
 
 ## Layout of the repository
 
@@ -122,9 +156,11 @@ make test       # what CI runs: netlists, pytest, and signoff run on each config
 | `xschem/` | leaf cells, one block a schematic |
 | `spice/` | hand-written levels above them: `channel.sp`, `cumulus_rectifier.sp` |
 | `layout/` | `channel.py`, which draws the channel with the kit's PCells; `picture.py`; `straps.py`, the switch path's resistance |
-| `benches/` | ngspice decks: `steady.sp`, `startup.sp`, the channel's own `channel.sp`, the block benches `delay.sp`, `comparator.sp`, `rearm.sp`, and in `review/` the runs made outside CI |
+| `benches/` | ngspice decks: `steady.sp`, `startup.sp`, the channel's own `channel.sp`, the block benches `delay.sp`, `comparator.sp`, `rearm.sp`, in `model/` the block decks of the model bench, and in `review/` the runs made outside CI |
 | `cumulus/measure.py` | measurement of PCE, VCR, reverse charge, settling, timing and device stress from a bench record |
-| `tests/` | pytest tests of the measurement, and `tests/faults/` with the planted faults |
+| `cumulus/model.py` | the cycle-level model of the rectifier on its tank |
+| `cumulus/blocks.py`, `cumulus/bench.py` | the model bench: block simulations at the corner, the model and one steady run |
+| `tests/` | pytest tests of the measurement, the model and the model bench's own code, `tests/cases/` with their input files, and `tests/faults/` with the planted faults |
 | `signoff/` | `cumulus.toml` (the locked rows and the project's own), `crossings.toml`, `channel.toml` (the drawn channel: DRC, LVS and its bench), `pending` |
 | `doc/` | `design_review.rst`, `design_notes.rst`, `channel_layout.png` (made by `make picture`) |
 
@@ -134,6 +170,6 @@ The bench drives a 250 nH coil with 1.78 ohm in series from a sinusoidal EMF, wi
 
 `steady` is one 23-cycle transient. It starts with the tank at its zero crossing (both terminals at VOUT, the coil current of the loaded tank), the output precharged and the bias line at 0.9 V, with the EMF taken from the loaded tank. At the third, seventh and eleventh cycle the run is stopped and corrected: the output gets a one-cycle charge step to the last cycle's VCR times the row's amplitude, and the EMF is set for the input power that this output needs, through the tank, scaled from the second correction on by what the last EMF really gave. The last ten cycles are measured. `cumulus.measure` fails the record when the amplitude is more than 1% off, when VOUT moves more than 0.5% across the measured cycles, when VOUT is still more than 5 mV from its settled value (the slope of the cycle means times the output's time constant, C_L (R_L || 1 kohm), the source resistance bounded from a load step at typical that gave about 640 ohm), or when the record is truncated or garbled. A record in which a switch misses pulses is a failing circuit, which the bench need not settle, so if it fails those checks it still gives its pulse figures (and no others) for the function rows. `startup` is one 15 us run from 0 V, and its final output is the mean of its last ten cycles.
 
-PCE is the power into the load network over the power into AC_P and AC_N. VCR is the settled output over the measured amplitude, and vout_v is that VCR times the row's amplitude. Reverse charge is the charge a switch passes from AC to PGND over its forward charge, in the worst single cycle of either switch. A missed pulse is any cycle in which a switch gate does not rise exactly once, and both_on_ns is the time both switch gates spend above 0.4 V together.
+PCE is the power into the load network over the power into AC_P and AC_N. VCR is the settled output over the measured amplitude, and vout_v is that VCR times the row's amplitude. Reverse charge is the charge a switch passes from AC to PGND over its forward charge, in the worst single cycle of either switch. A missed pulse is any cycle in which a switch gate does not rise exactly once, and both_on_ns is the time both switch gates spend above 0.4 V together. open_current_pct is the switch current when its gate falls through VDDC/2, as a share of that cycle's peak switch current, and negative once the current has reversed. It is printed as the lowest (open_current_pct) and highest (open_current_best_pct) over the measured cycles of both switches.
 
-Every run uses gear integration with reltol 1e-4 and chgtol 1e-12, the steady run a 0.25 ns maximum step, and the start-up run reltol 1e-3 with the default chgtol and trtol 12 at a 0.25 ns step; the design notes give the accuracy of each against tighter runs and why. `channel` runs the channel alone for four cycles: its terminal is driven through 9.1 ohm by a clipped sine fitted to the terminal of the steady bench at typical, 3.3 V and 1 kohm, VDDC is 0.897 of the amplitude through 2 ohm, the bias line comes from a diode-connected device fed 10 uA with the bias mirror's MIM capacitor, and bias-good is released after 60 ns. It prints the switch gate's pulse width and its closing time against the source's zero crossing, the gate's rise time, the terminal's lowest voltage while the switch is on, and the number of pulses. The block benches run one cell with its real neighbours: `delay.sp` the delay cell fed from a bias_mirror and loaded by both latches, at every code, `comparator.sp` and `rearm.sp` their cells with a terminal driven through a source impedance. On these benches the corner's vdd is VDDC.
+Every run uses gear integration with reltol 1e-4 and chgtol 1e-12, the steady run a 0.25 ns maximum step, and the start-up run reltol 1e-3 with the default chgtol and trtol 12 at a 0.25 ns step; the design notes give the accuracy of each against tighter runs and why. `channel` runs the channel alone for four cycles: its terminal is driven through 9.1 ohm by a clipped sine fitted to the terminal of the steady bench at typical, 3.3 V and 1 kohm, VDDC is 0.897 of the amplitude through 2 ohm, the bias line comes from a diode-connected device fed 10 uA with the bias mirror's MIM capacitor, and bias-good is released after 60 ns. It prints the switch gate's pulse width and its closing time against the source's zero crossing, the gate's rise time, the terminal's lowest voltage while the switch is on, and the number of pulses. `model` is the command `python3 -m cumulus.bench`: the block simulations of the model (`benches/model/`, with the corner's models and the bench's cells put in front by `cumulus.blocks`), then `benches/steady.sp` at 3.3 V and 1 kohm with both channels on the extracted netlist and the steady bench's own measurement, then the model at the same point. It prints pce_model_pct, pce_transistor_pct, pce_error_pts, vcr_model and the model's and the transistors' reverse charge, opening current, closing time and control power side by side. Any ngspice error, failed measure or missing figure fails it. The block benches run one cell with its real neighbours: `delay.sp` the delay cell fed from a bias_mirror and loaded by both latches, at every code, `comparator.sp` and `rearm.sp` their cells with a terminal driven through a source impedance. On these benches the corner's vdd is VDDC.
