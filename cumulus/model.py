@@ -19,6 +19,8 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy import optimize
 
+from cumulus.measure import positive
+
 FREQ = 13.56e6
 PERIOD = 1 / FREQ
 OMEGA = 2 * math.pi * FREQ
@@ -655,13 +657,6 @@ def figures(half, point, vout, emf, amplitude, rload, temp_c):
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise ModelError(message)
-
-
-def positive(text):
-    value = float(text)
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError(text)
-    return value
 
 
 def main(argv=None):
