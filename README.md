@@ -173,3 +173,11 @@ The bench drives a 250 nH coil with 1.78 ohm in series from a sinusoidal EMF, wi
 PCE is the power into the load network over the power into AC_P and AC_N. VCR is the settled output over the measured amplitude, and vout_v is that VCR times the row's amplitude. Reverse charge is the charge a switch passes from AC to PGND over its forward charge, in the worst single cycle of either switch. A missed pulse is any cycle in which a switch gate does not rise exactly once, and both_on_ns is the time both switch gates spend above 0.4 V together. open_current_pct is the switch current when its gate falls through VDDC/2, as a share of that cycle's peak switch current, and negative once the current has reversed. It is printed as the lowest (open_current_pct) and highest (open_current_best_pct) over the measured cycles of both switches.
 
 Every run uses gear integration with reltol 1e-4 and chgtol 1e-12, the steady run a 0.25 ns maximum step, and the start-up run reltol 1e-3 with the default chgtol and trtol 12 at a 0.25 ns step; the design notes give the accuracy of each against tighter runs and why. `channel` runs the channel alone for four cycles: its terminal is driven through 9.1 ohm by a clipped sine fitted to the terminal of the steady bench at typical, 3.3 V and 1 kohm, VDDC is 0.897 of the amplitude through 2 ohm, the bias line comes from a diode-connected device fed 10 uA with the bias mirror's MIM capacitor, and bias-good is released after 60 ns. It prints the switch gate's pulse width and its closing time against the source's zero crossing, the gate's rise time, the terminal's lowest voltage while the switch is on, and the number of pulses. `model` is the command `python3 -m cumulus.bench`: the block simulations of the model (`benches/model/`, with the corner's models and the bench's cells put in front by `cumulus.blocks`), then `benches/steady.sp` at 3.3 V and 1 kohm with both channels on the extracted netlist and the steady bench's own measurement, then the model at the same point. It prints pce_model_pct, pce_transistor_pct, pce_error_pts, vcr_model and the model's and the transistors' reverse charge, opening current, closing time and control power side by side. Any ngspice error, failed measure or missing figure fails it. The block benches run one cell with its real neighbours: `delay.sp` the delay cell fed from a bias_mirror and loaded by both latches, at every code, `comparator.sp` and `rearm.sp` their cells with a terminal driven through a source impedance. On these benches the corner's vdd is VDDC.
+
+Each configuration plants its own faults in a copy of the project, and `signoff run` checks that a row or check catches each. All three were caught in the CI run of commit 777364c.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `dead_channel` (`signoff/cumulus.toml`) | channel N's bias-good pin tied to gnd, so that channel never fires | function_typical |
+| `comparator_pair_lengths` (`signoff/crossings.toml`) | the lengths of the comparator's input pair swapped, which moves the built-in offset (the model's trip_v) from about 0.3 V to 0.1 V | comparator_lead at slow_hot and fast_cold |
+| `switch_gate_via` (`signoff/channel.toml`) | the Via2 cuts of the switch's gate left out of the drawing | LVS |
