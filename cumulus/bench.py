@@ -1,7 +1,6 @@
 """Model bench: block simulations, the model, and one transistor steady run at the corner."""
 
 import re
-import resource
 import shlex
 import subprocess
 import sys
@@ -20,11 +19,6 @@ RLOAD = 1000.0
 CONFIGURATION = ROOT / "signoff" / "cumulus.toml"
 STEADY_DECK = ROOT / "benches" / "steady.sp"
 RECTIFIER = ROOT / "spice" / "cumulus_rectifier.sp"
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def replace_line(text, pattern, replacement, where):
@@ -70,28 +64,17 @@ def run_steady(context, log):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(steady_deck(context))
 
-    before = cpu_seconds()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + "\n" + result.stderr)
-    if result.returncode != 0:
-        raise BlockError(f"steady: ngspice exited with {result.returncode}; see {folder / 'run.log'}")
-    blocks.check_output(result.stdout + "\n" + result.stderr, "steady", folder / "run.log")
+    blocks.run_ngspice(folder, "steady", log)
 
+    before = blocks.cpu_seconds()
     measured = subprocess.run(measure_arguments(folder), cwd=ROOT, capture_output=True, text=True)
-    log.append(("steady", cpu_seconds() - before))
+    log.append(("steady measurement", blocks.cpu_seconds() - before))
     (folder / "measure.log").write_text(measured.stderr)
     if measured.returncode != 0:
         notes = " ".join(measured.stderr.split())
         raise BlockError(f"steady: the measurement failed: {notes}; see {folder / 'measure.log'}")
 
-    figures = {}
-    for line in measured.stdout.splitlines():
-        match = blocks.FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
+    figures = blocks.figures_in(measured.stdout)
     for name in ("pce_pct", "vcr", "vout_v", "control_mw", "reverse_pct", "open_current_pct", "close_ns"):
         if name not in figures or not np.isfinite(figures[name]):
             raise BlockError(f"steady: the measurement gave no {name}; see {folder / 'measure.log'}")
@@ -167,8 +150,8 @@ def main():
 
 def write_log(folder, log):
     lines = [f"{name}: {seconds:.1f} CPU s" for name, seconds in log]
-    block_runs = [seconds for name, seconds in log if name != "steady"]
-    steady = sum(seconds for name, seconds in log if name == "steady")
+    block_runs = [seconds for name, seconds in log if not name.startswith("steady")]
+    steady = sum(seconds for name, seconds in log if name.startswith("steady"))
     lines.append(f"blocks: {sum(block_runs):.1f} CPU s in {len(block_runs)} runs, steady: {steady:.1f} CPU s")
     (folder / "bench.log").write_text("\n".join(lines) + "\n")
 

@@ -1,12 +1,5 @@
-"""Block simulations of the model bench at one corner.
+"""Block simulations of the model bench at one corner."""
 
-Each deck in benches/model runs on ngspice with the corner's header and the
-bench's cells in front, once for each point it needs, and the figures it prints
-become the block results that cumulus.model reads. A run that stops, prints an
-ngspice error or leaves a figure out fails the whole set.
-"""
-
-import argparse
 import ast
 import json
 import math
@@ -14,7 +7,6 @@ import os
 import re
 import resource
 import subprocess
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -139,28 +131,38 @@ def run_deck(name, tag, values, context, log):
     folder.mkdir(parents=True, exist_ok=True)
     text = f"{title}\n.include {context.header}\n.include {context.netlist}\n{body}"
     (folder / "run.sp").write_text(text)
+    return run_ngspice(folder, folder.name, log)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+def run_ngspice(folder, name, log):
+    """Run folder/run.sp, log its CPU time under name, and return its figures and log."""
+    before = cpu_seconds()
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    (folder / "run.log").write_text(result.stdout + "\n" + result.stderr)
-    log.append((folder.name, cpu))
-
     where = folder / "run.log"
-    if result.returncode != 0:
-        raise BlockError(f"{folder.name}: ngspice exited with {result.returncode}; see {where}")
-    check_output(result.stdout + "\n" + result.stderr, folder.name, where)
+    where.write_text(result.stdout + "\n" + result.stderr)
+    log.append((name, cpu_seconds() - before))
 
+    if result.returncode != 0:
+        raise BlockError(f"{name}: ngspice exited with {result.returncode}; see {where}")
+    check_output(result.stdout + "\n" + result.stderr, name, where)
+    return figures_in(result.stdout), where
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def figures_in(text):
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             try:
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 continue
-    return figures, where
+    return figures
 
 
 def check_output(text, name, where):
@@ -426,25 +428,3 @@ def plain(value):
 
 def write(results, path):
     path.write_text(json.dumps(plain(results), indent=2) + "\n")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m cumulus.blocks")
-    parser.add_argument("--out", type=Path, help="JSON file, by default blocks.json in $SIGNOFF_DIR")
-    arguments = parser.parse_args(argv)
-    log = []
-    try:
-        context = context_from_environment()
-        results = simulate(context, log)
-        path = arguments.out or context.folder / "blocks.json"
-        write(results, path)
-    except (BlockError, OSError) as error:
-        print(f"blocks: {error}", file=sys.stderr)
-        return 1
-    cpu = sum(seconds for _, seconds in log)
-    print(f"blocks: {len(log)} runs, {cpu:.1f} CPU s, results in {path}", file=sys.stderr)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,13 +1,4 @@
-"""Cycle-level model of the cumulus rectifier on its tank.
-
-The coil current and the tank voltage are the states, and the rectifier is an
-algebraic branch across the tank: a PMOS of the pair in series with the other
-terminal's switch, whose channel follows its gate and which still conducts as
-a diode from PGND once its terminal falls below ground. The switch gates come from the
-comparator's trip level, delay and on-time, and the output is a DC level set by
-charge balance. A half cycle is integrated and solved for half-wave symmetry,
-for the requested amplitude and for the output's charge balance together.
-"""
+"""Cycle-level model of the cumulus rectifier on its tank."""
 
 import argparse
 import dataclasses
