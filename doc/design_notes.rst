@@ -788,3 +788,16 @@ its early part (0.36%, 0.19% at the finer step) comes mostly with the coarse
 step's earlier closing. The displacement current carries no energy, but the
 bench's reverse charge counts it, so the model now adds it to the switch
 current and gives 0.35%.
+
+CPU time with the model bench
+-----------------------------
+
+The model bench adds one steady run and fourteen short block runs to CI. In
+the whole CI run of commit 777364c it took 2.5 CPU minutes (63.6 s of block
+runs, 85.3 s for the steady run), and the whole run took 98.8 CPU minutes.
+The whole run of commit adb2c27 an hour later, whose simulations are the
+same, took 154.2 CPU minutes, with the model bench at 101.6 and 135.6 s and
+each start-up run at about 1,090 s of wall time. Every simulation ran about
+1.6 times as long, so the machine's speed, not the design, decided whether
+the budget held. With the three start-up runs at some 18 CPU minutes each on
+a slow machine, the budget is open again (signoff/pending, ci_cpu_budget).

@@ -351,8 +351,10 @@ statuses are from the CI run named in the README.
      - The switch as 16 fingers of 10 um instead of 32 of 5 um, and the
        start-up and steady benches at a 0.25 ns maximum step (accuracy in the
        design notes).
-     - The CI run named in the README: 136.3 CPU minutes. The same tree took
-       158.2 in an earlier run, so the margin is small.
+     - Open again: the CI run of commit 777364c, with the model bench, took
+       98.8 CPU minutes and that of commit adb2c27, with the same
+       simulations, 154.2, because every run was 1.6 times as slow on the
+       machine that day (design notes, signoff/pending).
 
 Results of the drawn channel
 ----------------------------

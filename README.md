@@ -73,7 +73,7 @@ The strap and via resistance is computed by `make straps` from the drawing at th
 
 The device stress at 3.3 V peak, from the same run on the extracted channel: the open switch's drain reaches 3.16 V and its gate-drain 3.16 V (slow_cold), the PMOS pair's source-drain 3.13 V (fast_hot), and its gate-drain the whole differential amplitude, 3.30 V, by construction. All are above the 3.0 V that the model card gives for sg13_hv. Control devices whose node follows a coil terminal see VDDC plus the terminal's undershoot, up to about 3.3 V (read off runs of the cells alone, since no bench figure prints them). The design notes give the devices.
 
-The whole `.ci/run` of commit 777364c took 98.8 CPU minutes (user 98.3, system 0.4) and 16.0 minutes on 8 cores, within the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes. Its model bench took 2.5 CPU minutes (1.1 for the block simulations, 1.4 for its steady run), and the comparator fault's check 13 s. Earlier whole runs of the same transistor benches took 126.7 to 158.2 CPU minutes in earlier sessions (commits 690c4cb, b896209 and 73fda87), so the machine and its load alone move the figure by more than a third, and a slow machine leaves little margin. The design notes ("CPU time of the drawn channel") give the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
+The whole `.ci/run` of commit 777364c took 98.8 CPU minutes (user 98.3, system 0.4) and 16.0 minutes on 8 cores, within the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes. Its model bench took 2.5 CPU minutes (1.1 for the block simulations, 1.4 for its steady run), and the comparator fault's check 13 s. The whole run of commit adb2c27 an hour later, with the same simulations (only the model bench's Python code was reorganised), took 154.2 CPU minutes (user 153.6, system 0.6) and 25.1 minutes, over the budget: each simulation ran about 1.6 times as long (the model bench's steady run 135.6 against 85.3 CPU s). Earlier whole runs of the same transistor benches took 126.7 to 158.2 CPU minutes (commits 690c4cb, b896209 and 73fda87). The machine's speed alone moves the figure by more than half, so the budget is not held on a slow machine, and it stands on the pending list. The design notes ("CPU time of the drawn channel") give the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
 
 ## Model
 
