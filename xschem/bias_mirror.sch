@@ -4,158 +4,169 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -160 -60 0 0 {name=p3 lab=ibias}
-C {opin.sym} 240 0 0 0 {name=p7 lab=vbn}
-C {opin.sym} 1920 -200 0 0 {name=p48 lab=bgood}
-C {opin.sym} 1920 -60 0 0 {name=p46 lab=bgoodb}
-C {iopin.sym} -160 -300 0 0 {name=p1 lab=vddc}
-C {iopin.sym} -160 -270 0 0 {name=p2 lab=gnd}
-T {Bias reference and bias-good} -160 -480 0 0 0.3 0.3 {}
-T {bgood rises once IBIAS flows and VDDC stands about 0.1 V above vbn, so that a source} -160 -430 0 0 0.22 0.22 {}
-T {feeding IBIAS from VDDC delivers it in full (1.21 V rising, 1.14 V falling at ss, -20 C).} -160 -405 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {reference diode, 10 uA} 50 -10 0 0 0.2 0.2 {}
-N -160 -60 -20 -60 {lab=ibias}
-N -20 -60 20 -60 {lab=ibias}
-N -20 -60 -20 0 {}
-N 20 -60 20 -30 {}
-C {lab_pin.sym} 20 30 0 1 {name=l4 lab=gnd}
-C {lab_pin.sym} 20 0 0 1 {name=l5 lab=gnd}
-C {sg13g2_pr/rsil.sym} 120 -30 0 0 {name=R1 w=1u l=0.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
-T {13 ohm, two port names on one node} 150 -40 0 0 0.2 0.2 {}
-N 20 -60 120 -60 {lab=ibias}
-C {sg13g2_pr/cap_cmim.sym} 120 90 0 0 {name=C3 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-T {0.5 pF, absorbs kicks on vbn} 150 80 0 0 0.2 0.2 {}
-N 120 0 120 60 {lab=vbn}
-C {lab_pin.sym} 120 120 0 1 {name=l6 lab=gnd}
-N 120 0 240 0 {lab=vbn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -160 0 0 {name=MP1 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak pull-up, 1 to 4 uA} 450 -170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -190 0 1 {name=l8 lab=vddc}
-C {lab_pin.sym} 420 -160 0 1 {name=l9 lab=vddc}
-C {lab_pin.sym} 380 -160 0 0 {name=l10 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 520 -160 0 0 {name=C1 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-T {holds sense up on a fast ramp} 550 -170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 520 -190 0 1 {name=l11 lab=vddc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -40 0 0 {name=MN2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1:1 copy of the reference} 450 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 380 -40 0 0 {name=l12 lab=vbn}
-C {lab_pin.sym} 420 -10 0 1 {name=l13 lab=gnd}
-C {lab_pin.sym} 420 -40 0 1 {name=l14 lab=gnd}
-N 420 -130 420 -100 {lab=sense}
-N 420 -100 420 -70 {lab=sense}
-N 420 -100 520 -100 {lab=sense}
-N 520 -100 520 -130 {lab=sense}
-N 520 -100 520 160 {lab=sense}
-N 520 160 1340 160 {lab=sense}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 -200 0 0 {name=MNF l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {wide follower, vbn less a threshold} 690 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 -60 0 0 {name=MNS l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {follower bias, 2.5 uA} 690 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 660 -230 0 1 {name=l15 lab=vddc}
-C {lab_pin.sym} 620 -200 0 0 {name=l16 lab=vbn}
-C {lab_pin.sym} 660 -200 0 1 {name=l17 lab=gnd}
-C {lab_pin.sym} 620 -60 0 0 {name=l18 lab=vbn}
-C {lab_pin.sym} 660 -30 0 1 {name=l19 lab=gnd}
-C {lab_pin.sym} 660 -60 0 1 {name=l20 lab=gnd}
-N 660 -170 660 -130 {lab=level}
-N 660 -130 660 -90 {lab=level}
-N 660 -130 760 -130 {lab=level}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MPD l=1u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {on once VDDC is about 0.1 V above vbn} 850 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 920 -300 0 0 {name=MPH l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {adds MPH2 once bias-good is up} 970 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 920 -200 0 0 {name=MPH2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {hysteresis, 0.07 to 0.14 V} 970 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -60 0 0 {name=MND l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1.2 uA sink} 850 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -230 0 1 {name=l21 lab=vddc}
-C {lab_pin.sym} 820 -200 0 1 {name=l22 lab=vddc}
-C {lab_pin.sym} 940 -330 0 1 {name=l23 lab=vddc}
-C {lab_pin.sym} 940 -300 0 1 {name=l24 lab=vddc}
-C {lab_pin.sym} 900 -300 0 0 {name=l25 lab=bgoodb}
-C {lab_pin.sym} 940 -200 0 1 {name=l26 lab=vddc}
-C {lab_pin.sym} 780 -60 0 0 {name=l27 lab=vbn}
-C {lab_pin.sym} 820 -30 0 1 {name=l28 lab=gnd}
-C {lab_pin.sym} 820 -60 0 1 {name=l29 lab=gnd}
-N 760 -130 760 -200 {lab=level}
-N 760 -200 780 -200 {lab=level}
-N 760 -130 880 -130 {lab=level}
-N 880 -130 880 -200 {lab=level}
-N 880 -200 900 -200 {lab=level}
-N 940 -270 940 -230 {}
-N 820 -170 820 -120 {lab=room}
-N 820 -120 820 -90 {lab=room}
-N 940 -170 940 -120 {lab=room}
-N 940 -120 820 -120 {lab=room}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -200 0 0 {name=MPI l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {minimum} 1090 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -60 0 0 {name=MNI l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {minimum} 1090 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1060 -230 0 1 {name=l30 lab=vddc}
-C {lab_pin.sym} 1060 -200 0 1 {name=l31 lab=vddc}
-C {lab_pin.sym} 1060 -30 0 1 {name=l32 lab=gnd}
-C {lab_pin.sym} 1060 -60 0 1 {name=l33 lab=gnd}
-N 940 -120 990 -120 {lab=room}
-N 990 -120 990 -200 {lab=room}
-N 990 -200 1020 -200 {lab=room}
-N 990 -120 990 -60 {lab=room}
-N 990 -60 1020 -60 {lab=room}
-N 1060 -170 1060 -130 {lab=low}
-N 1060 -130 1060 -90 {lab=low}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -220 0 0 {name=MPA l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {nor, series pair} 1450 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -120 0 0 {name=MPB l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {nor, series pair} 1450 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MNA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {nor} 1450 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1520 0 0 0 {name=MNB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {nor} 1570 -10 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 -220 0 1 {name=l34 lab=vddc}
-C {lab_pin.sym} 1420 -120 0 1 {name=l35 lab=vddc}
-C {lab_pin.sym} 1420 -250 0 1 {name=l36 lab=vddc}
-C {lab_pin.sym} 1420 30 0 1 {name=l37 lab=gnd}
-C {lab_pin.sym} 1420 0 0 1 {name=l38 lab=gnd}
-C {lab_pin.sym} 1540 30 0 1 {name=l39 lab=gnd}
-C {lab_pin.sym} 1540 0 0 1 {name=l40 lab=gnd}
-N 1420 -190 1420 -150 {}
-N 1340 160 1340 0 {lab=sense}
-N 1340 0 1380 0 {lab=sense}
-N 1340 0 1340 -220 {lab=sense}
-N 1340 -220 1380 -220 {lab=sense}
-N 1060 -130 1300 -130 {lab=low}
-N 1300 -130 1300 -120 {lab=low}
-N 1300 -120 1380 -120 {lab=low}
-N 1300 -120 1300 60 {lab=low}
-N 1300 60 1480 60 {lab=low}
-N 1480 60 1480 0 {lab=low}
-N 1480 0 1500 0 {lab=low}
-N 1420 -90 1420 -60 {lab=bgood}
-N 1420 -60 1420 -30 {lab=bgood}
-N 1420 -60 1540 -60 {lab=bgood}
-N 1540 -60 1540 -30 {lab=bgood}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -120 0 0 {name=MPO l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {clears four latches across the macro} 1750 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 0 0 0 {name=MNO l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {clears four latches across the macro} 1750 -10 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1720 -150 0 1 {name=l41 lab=vddc}
-C {lab_pin.sym} 1720 -120 0 1 {name=l42 lab=vddc}
-C {lab_pin.sym} 1720 30 0 1 {name=l43 lab=gnd}
-C {lab_pin.sym} 1720 0 0 1 {name=l44 lab=gnd}
-N 1540 -60 1640 -60 {lab=bgood}
-N 1640 -60 1640 -120 {lab=bgood}
-N 1640 -120 1680 -120 {lab=bgood}
-N 1640 -60 1640 0 {lab=bgood}
-N 1640 0 1680 0 {lab=bgood}
-N 1720 -90 1720 -60 {lab=bgoodb}
-N 1720 -60 1720 -30 {lab=bgoodb}
-N 1720 -60 1780 -60 {lab=bgoodb}
-C {lab_pin.sym} 1780 -60 0 1 {name=l45 lab=bgoodb}
-N 1780 -60 1920 -60 {lab=bgoodb}
-N 1640 -120 1640 -200 {lab=bgood}
-N 1640 -200 1840 -200 {lab=bgood}
-N 1840 -200 1920 -200 {lab=bgood}
-C {sg13g2_pr/cap_cpara.sym} 1840 -140 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-T {route to both arm latches} 1870 -150 0 0 0.2 0.2 {}
-N 1840 -200 1840 -170 {lab=bgood}
-C {lab_pin.sym} 1840 -110 0 1 {name=l47 lab=gnd}
+T {Bias reference and bias-good} -220 -480 0 0 0.3 0.3 {}
+T {bgood rises once IBIAS flows and VDDC stands about 0.1 V above vbn, so that a source} -220 -430 0 0 0.22 0.22 {}
+T {feeding IBIAS from VDDC delivers it in full (1.21 V rising, 1.14 V falling at ss, -20 C).} -220 -405 0 0 0.22 0.22 {}
+T {reference} -220 -340 0 0 0.3 0.3 {}
+T {level and room} -220 30 0 0 0.3 0.3 {}
+T {bias-good} -220 610 0 0 0.3 0.3 {}
+C {iopin.sym} -200 -260 0 1 {name=p3 lab=ibias}
+C {opin.sym} 1200 -180 0 0 {name=p7 lab=vbn}
+C {opin.sym} 1200 1160 0 0 {name=p48 lab=bgood}
+C {opin.sym} 1200 925 0 0 {name=p46 lab=bgoodb}
+C {iopin.sym} -200 90 0 1 {name=p1 lab=vddc}
+C {iopin.sym} -200 -60 0 1 {name=p2 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -190 0 0 {name=MN1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {reference diode, 10 uA} 30 -152 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 200 -230 0 0 {name=R1 w=1u l=0.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {13 ohm, two port names on one node} 330 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 -120 0 0 {name=C3 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {0.5 pF, absorbs kicks on vbn} 510 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MP1 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak pull-up, 1 to 4 uA} 30 788 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 220 750 0 0 {name=C1 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+T {holds sense up} 300 780 0 0 0.2 0.2 {}
+T {on a fast ramp} 300 798 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 990 0 0 {name=MN2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1:1 copy of the reference} 230 1028 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 170 0 1 {name=MNF l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {wide follower,} -35 208 0 1 0.2 0.2 {}
+T {vbn less a threshold} -35 226 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 410 0 1 {name=MNS l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower bias, 2.5 uA} -35 448 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 170 0 0 {name=MPD l=1u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {on once VDDC is about} 270 208 0 0 0.2 0.2 {}
+T {0.1 V above vbn} 270 226 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 170 0 0 {name=MPH l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {adds MPH2 once} 470 208 0 0 0.2 0.2 {}
+T {bias-good is up} 470 226 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 280 0 0 {name=MPH2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {hysteresis, 0.07 to 0.14 V} 470 318 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 410 0 0 {name=MND l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1.2 uA sink} 270 448 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 170 0 0 {name=MPI l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {minimum} 730 208 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 410 0 0 {name=MNI l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum} 730 448 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 750 0 0 {name=MPA l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {nor, series pair} 635 742 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 860 0 1 {name=MPB l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {nor, series pair} 600 872 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 990 0 0 {name=MNA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {nor} 550 1028 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 990 0 1 {name=MNB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {nor} 730 1028 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 750 0 0 {name=MPO l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {clears four latches} 1030 788 0 0 0.2 0.2 {}
+T {across the macro} 1030 806 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 990 0 0 {name=MNO l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {clears four latches} 1030 1028 0 0 0.2 0.2 {}
+T {across the macro} 1030 1046 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 860 1020 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
+T {route to both arm latches} 690 1120 0 0 0.2 0.2 {}
+N 20 780 20 830 {}
+N 20 830 220 830 {}
+N -20 200 -20 380 {}
+N 460 200 460 250 {}
+N 260 200 260 380 {}
+N 720 200 720 380 {}
+N 540 780 540 830 {}
+N -200 -260 200 -260 {lab=ibias}
+N 20 -220 20 -260 {lab=ibias}
+N -20 -190 -50 -190 {lab=ibias}
+N -50 -190 -50 -260 {lab=ibias}
+N 20 -190 20 -160 {}
+N 20 -160 20 -60 {lab=gnd}
+N 200 -200 200 -180 {lab=vbn}
+N 200 -180 1200 -180 {lab=vbn}
+N 420 -150 420 -180 {lab=vbn}
+N 420 -90 420 -60 {lab=gnd}
+N -200 -60 420 -60 {lab=gnd}
+N -200 90 720 90 {lab=vddc}
+N -200 520 720 520 {lab=gnd}
+N -20 140 -20 90 {lab=vddc}
+N 60 170 20 170 {lab=vbn}
+N -20 170 -26 170 {lab=gnd}
+N -26 170 -26 520 {lab=gnd}
+N -20 410 -20 440 {}
+N -20 440 -20 520 {lab=gnd}
+N 60 410 20 410 {lab=vbn}
+N -20 250 190 250 {}
+N 190 250 190 170 {}
+N 190 170 220 170 {}
+N 260 140 260 90 {lab=vddc}
+N 260 170 260 140 {}
+N 180 410 220 410 {lab=vbn}
+N 260 410 260 440 {}
+N 260 440 260 520 {lab=gnd}
+N 460 140 460 90 {lab=vddc}
+N 460 170 460 140 {}
+N 380 170 420 170 {lab=bgoodb}
+N 460 280 466 280 {lab=vddc}
+N 466 280 466 90 {lab=vddc}
+N 190 250 190 280 {}
+N 190 280 420 280 {}
+N 460 310 460 320 {}
+N 460 320 260 320 {}
+N 260 350 650 350 {}
+N 720 140 720 90 {lab=vddc}
+N 720 440 720 520 {lab=gnd}
+N 720 170 720 140 {}
+N 720 410 720 440 {}
+N 680 170 650 170 {}
+N 650 170 650 410 {}
+N 650 410 680 410 {}
+N 720 250 820 250 {}
+N 820 250 820 860 {}
+N 820 860 580 860 {}
+N -200 670 1020 670 {lab=vddc}
+N -200 1100 1020 1100 {lab=gnd}
+N 20 720 20 670 {lab=vddc}
+N 20 750 20 720 {}
+N -20 750 -50 750 {lab=gnd}
+N -50 750 -50 1100 {lab=gnd}
+N 220 720 220 670 {lab=vddc}
+N 220 780 220 830 {}
+N 220 960 220 830 {}
+N 140 990 180 990 {lab=vbn}
+N 220 990 220 1020 {}
+N 220 1020 220 1100 {lab=gnd}
+N 220 830 440 830 {}
+N 440 830 440 750 {}
+N 440 750 500 750 {}
+N 440 830 440 990 {}
+N 440 990 500 990 {}
+N 540 720 540 670 {lab=vddc}
+N 540 750 540 720 {}
+N 540 860 534 860 {lab=vddc}
+N 534 860 534 670 {lab=vddc}
+N 820 860 820 990 {}
+N 820 990 780 990 {}
+N 540 890 540 960 {lab=bgood}
+N 740 960 740 925 {lab=bgood}
+N 540 990 540 1020 {}
+N 740 990 740 1020 {}
+N 540 1020 540 1100 {lab=gnd}
+N 740 1020 740 1100 {lab=gnd}
+N 540 925 950 925 {lab=bgood}
+N 980 750 950 750 {lab=bgood}
+N 950 750 950 990 {lab=bgood}
+N 950 990 980 990 {lab=bgood}
+N 1020 720 1020 670 {lab=vddc}
+N 1020 1020 1020 1100 {lab=gnd}
+N 1020 750 1020 720 {}
+N 1020 990 1020 1020 {}
+N 1020 780 1020 960 {lab=bgoodb}
+N 1020 925 1200 925 {lab=bgoodb}
+N 860 925 860 990 {lab=bgood}
+N 860 1050 860 1100 {lab=gnd}
+N 910 925 910 1160 {lab=bgood}
+N 910 1160 1200 1160 {lab=bgood}
+C {lab_pin.sym} -200 520 0 0 {name=l101 lab=gnd}
+C {lab_pin.sym} -200 670 0 0 {name=l102 lab=vddc}
+C {lab_pin.sym} -200 1100 0 0 {name=l103 lab=gnd}
+C {lab_pin.sym} 60 170 0 1 {name=l104 lab=vbn}
+C {lab_pin.sym} 60 410 0 1 {name=l105 lab=vbn}
+C {lab_pin.sym} 180 410 0 0 {name=l106 lab=vbn}
+C {lab_pin.sym} 380 170 0 0 {name=l107 lab=bgoodb}
+C {lab_pin.sym} 140 990 0 0 {name=l108 lab=vbn}

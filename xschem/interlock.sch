@@ -4,92 +4,94 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -100 -30 0 0 {name=p1 lab=ng}
-C {ipin.sym} -100 200 0 0 {name=p2 lab=pulseb}
-C {ipin.sym} -100 240 0 0 {name=p3 lab=armb}
-C {ipin.sym} -100 280 0 0 {name=p4 lab=other_on}
-C {opin.sym} 1060 70 0 0 {name=p6 lab=en}
-C {opin.sym} 700 -40 0 0 {name=p5 lab=gate_on}
-C {iopin.sym} -100 -220 0 0 {name=p7 lab=vddc}
-C {iopin.sym} -100 -190 0 0 {name=p8 lab=gnd}
-T {Interlock: gate_on while this switch is on or about to be} -100 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=MPS l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak, trips low} 250 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 40 0 0 {name=MNS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {strong} 250 30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 -130 0 1 {name=l9 lab=vddc}
-C {lab_pin.sym} 220 -100 0 1 {name=l10 lab=vddc}
-C {lab_pin.sym} 220 70 0 1 {name=l11 lab=gnd}
-C {lab_pin.sym} 220 40 0 1 {name=l12 lab=gnd}
-N -100 -30 140 -30 {lab=ng}
-N 140 -30 140 -100 {lab=ng}
-N 140 -100 180 -100 {lab=ng}
-N 140 -30 140 40 {lab=ng}
-N 140 40 180 40 {lab=ng}
-N 220 -70 220 -30 {lab=ngb}
-N 220 -30 220 10 {lab=ngb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=MPA l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {drives the other channel} 450 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 -100 0 0 {name=MPB l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {drives the other channel} 570 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 20 0 0 {name=MNA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {nand stack} 450 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 120 0 0 {name=MNB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {nand stack} 450 110 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -130 0 1 {name=l13 lab=vddc}
-C {lab_pin.sym} 420 -100 0 1 {name=l14 lab=vddc}
-C {lab_pin.sym} 540 -130 0 1 {name=l15 lab=vddc}
-C {lab_pin.sym} 540 -100 0 1 {name=l16 lab=vddc}
-C {lab_pin.sym} 420 20 0 1 {name=l17 lab=gnd}
-C {lab_pin.sym} 420 120 0 1 {name=l18 lab=gnd}
-C {lab_pin.sym} 420 150 0 1 {name=l19 lab=gnd}
-N 220 -30 340 -30 {lab=ngb}
-N 340 -30 340 -100 {lab=ngb}
-N 340 -100 380 -100 {lab=ngb}
-N 340 -30 340 20 {lab=ngb}
-N 340 20 380 20 {lab=ngb}
-N 420 -70 420 -40 {lab=gate_on}
-N 420 -40 420 -10 {lab=gate_on}
-N 420 -40 540 -40 {lab=gate_on}
-N 540 -40 540 -70 {lab=gate_on}
-N 540 -40 700 -40 {lab=gate_on}
-N 420 50 420 90 {}
-N -100 200 360 200 {lab=pulseb}
-N 360 200 360 120 {lab=pulseb}
-N 360 120 380 120 {lab=pulseb}
-N 360 200 480 200 {lab=pulseb}
-N 480 200 480 -100 {lab=pulseb}
-N 480 -100 500 -100 {lab=pulseb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=MPC l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {nor, series pair} 850 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MPD l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {nor, series pair} 850 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 140 0 0 {name=MNC l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {nor} 850 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 140 0 0 {name=MND l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {nor} 970 130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -130 0 1 {name=l20 lab=vddc}
-C {lab_pin.sym} 820 -100 0 1 {name=l21 lab=vddc}
-C {lab_pin.sym} 820 0 0 1 {name=l22 lab=vddc}
-C {lab_pin.sym} 820 170 0 1 {name=l23 lab=gnd}
-C {lab_pin.sym} 820 140 0 1 {name=l24 lab=gnd}
-C {lab_pin.sym} 940 170 0 1 {name=l25 lab=gnd}
-C {lab_pin.sym} 940 140 0 1 {name=l26 lab=gnd}
-N 820 -70 820 -30 {}
-N 820 30 820 70 {lab=en}
-N 820 70 820 110 {lab=en}
-N 820 70 940 70 {lab=en}
-N 940 70 940 110 {lab=en}
-N 940 70 1060 70 {lab=en}
-N -100 240 740 240 {lab=armb}
-N 740 240 740 140 {lab=armb}
-N 740 140 780 140 {lab=armb}
-N 740 140 740 -100 {lab=armb}
-N 740 -100 780 -100 {lab=armb}
-N -100 280 860 280 {lab=other_on}
-N 860 280 860 140 {lab=other_on}
-N 860 140 900 140 {lab=other_on}
-N 860 140 860 50 {lab=other_on}
-N 860 50 760 50 {lab=other_on}
-N 760 50 760 0 {lab=other_on}
-N 760 0 780 0 {lab=other_on}
+T {Interlock: gate_on while this switch is on or about to be} -190 -330 0 0 0.3 0.3 {}
+T {input inverter} -70 -290 0 0 0.3 0.3 {}
+T {nand} 270 -290 0 0 0.3 0.3 {}
+T {nor} 270 300 0 0 0.3 0.3 {}
+C {ipin.sym} -170 20 0 0 {name=p1 lab=ng}
+C {ipin.sym} -170 180 0 0 {name=p2 lab=pulseb}
+C {ipin.sym} -170 420 0 0 {name=p3 lab=armb}
+C {ipin.sym} -170 520 0 0 {name=p4 lab=other_on}
+C {opin.sym} 1040 640 0 0 {name=p6 lab=en}
+C {opin.sym} 1040 20 0 0 {name=p5 lab=gate_on}
+C {iopin.sym} -170 -220 0 1 {name=p7 lab=vddc}
+C {iopin.sym} -170 250 0 1 {name=p8 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -50 0 0 {name=MPS l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak, trips low} 115 -58 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 90 0 0 {name=MNS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {strong} 115 82 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -50 0 0 {name=MPA l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {drives the other channel} 455 -58 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 -50 0 0 {name=MPB l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {drives the other channel} 875 -58 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 90 0 0 {name=MNA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {nand stack} 455 82 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 180 0 0 {name=MNB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {nand stack} 455 172 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 420 0 0 {name=MPC l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {nor, series pair} 455 412 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 520 0 0 {name=MPD l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {nor, series pair} 455 512 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 700 0 0 {name=MNC l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {nor} 455 692 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 700 0 0 {name=MND l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {nor} 755 692 0 0 0.2 0.2 {}
+N 20 -20 20 20 {}
+N 20 20 20 60 {}
+N 20 20 290 20 {}
+N 360 120 360 150 {}
+N 360 450 360 490 {}
+N -170 20 -50 20 {lab=ng}
+N -20 -50 -50 -50 {lab=ng}
+N -50 -50 -50 90 {lab=ng}
+N -50 90 -20 90 {lab=ng}
+N 20 -80 20 -220 {lab=vddc}
+N 20 120 20 250 {lab=gnd}
+N 20 -50 20 -80 {}
+N 20 90 20 120 {}
+N 320 -50 290 -50 {}
+N 290 -50 290 90 {}
+N 290 90 320 90 {}
+N 360 -80 360 -220 {lab=vddc}
+N 780 -80 780 -220 {lab=vddc}
+N 360 -50 360 -80 {}
+N 780 -50 780 -80 {}
+N 360 -20 360 20 {lab=gate_on}
+N 360 20 360 60 {lab=gate_on}
+N 780 -20 780 20 {lab=gate_on}
+N 780 20 360 20 {lab=gate_on}
+N 780 20 1040 20 {lab=gate_on}
+N -170 180 320 180 {lab=pulseb}
+N 690 -50 740 -50 {lab=pulseb}
+N 360 90 366 90 {lab=gnd}
+N 366 90 366 250 {lab=gnd}
+N 360 180 360 210 {}
+N 360 210 360 250 {lab=gnd}
+N -170 -220 780 -220 {lab=vddc}
+N -170 250 366 250 {lab=gnd}
+N -170 340 366 340 {lab=vddc}
+N -170 820 660 820 {lab=gnd}
+N 360 390 360 340 {lab=vddc}
+N 360 420 360 390 {}
+N 360 520 366 520 {lab=vddc}
+N 366 520 366 340 {lab=vddc}
+N 360 550 360 640 {lab=en}
+N 360 640 360 670 {lab=en}
+N 360 640 660 640 {lab=en}
+N 660 640 660 670 {lab=en}
+N 660 640 1040 640 {lab=en}
+N 360 700 360 730 {}
+N 660 700 660 730 {}
+N 360 730 360 820 {lab=gnd}
+N 660 730 660 820 {lab=gnd}
+N -170 420 320 420 {lab=armb}
+N 270 420 270 700 {lab=armb}
+N 270 700 320 700 {lab=armb}
+N -170 520 320 520 {lab=other_on}
+N 300 520 300 580 {lab=other_on}
+N 300 580 580 580 {lab=other_on}
+N 580 580 580 700 {lab=other_on}
+N 580 700 620 700 {lab=other_on}
+C {lab_pin.sym} 690 -50 0 0 {name=l101 lab=pulseb}
+C {lab_pin.sym} -170 340 0 0 {name=l102 lab=vddc}
+C {lab_pin.sym} -170 820 0 0 {name=l103 lab=gnd}

@@ -4,19 +4,26 @@ K {}
 V {}
 S {}
 E {}
-T {Cross-coupled PMOS pair} -160 -200 0 0 0.3 0.3 {}
-T {440u: about 11.5 ohm at VSG 2.9 V, half of the 21 ohm path} 120 -60 0 0 0.2 0.2 {}
-T {mirror of MP1} 420 -60 0 0 0.2 0.2 {}
-C {iopin.sym} -140 -140 0 0 {name=p1 lab=ac_p}
-C {iopin.sym} -140 -110 0 0 {name=p2 lab=ac_n}
-C {iopin.sym} -140 -80 0 0 {name=p3 lab=vout}
-C {sg13g2_pr/sg13_hv_pmos.sym} 80 0 0 0 {name=MP1 l=0.4u w=440u ng=88 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 100 -30 0 1 {name=p4 lab=vout}
-C {lab_pin.sym} 100 0 0 1 {name=p5 lab=vout}
-C {lab_pin.sym} 60 0 0 0 {name=p6 lab=ac_n}
-C {lab_pin.sym} 100 30 0 1 {name=p7 lab=ac_p}
-C {sg13g2_pr/sg13_hv_pmos.sym} 380 0 0 0 {name=MP2 l=0.4u w=440u ng=88 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 1 {name=p8 lab=vout}
-C {lab_pin.sym} 400 0 0 1 {name=p9 lab=vout}
-C {lab_pin.sym} 360 0 0 0 {name=p10 lab=ac_p}
-C {lab_pin.sym} 400 30 0 1 {name=p11 lab=ac_n}
+T {Cross-coupled PMOS pair} -280 -180 0 0 0.3 0.3 {}
+C {iopin.sym} -260 100 0 1 {name=p1 lab=ac_p}
+C {iopin.sym} 480 130 0 0 {name=p2 lab=ac_n}
+C {iopin.sym} 480 -100 0 0 {name=p3 lab=vout}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 1 {name=MP1 l=0.4u w=440u ng=88 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {440u: about 11.5 ohm at VSG 2.9 V,} -340 -72 0 0 0.2 0.2 {}
+T {half of the 21 ohm path} -340 -52 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 0 0 0 {name=MP2 l=0.4u w=440u ng=88 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror of MP1} 360 -8 0 0 0.2 0.2 {}
+N -20 -100 480 -100 {lab=vout}
+N -20 -30 -20 -100 {lab=vout}
+N 260 -30 260 -100 {lab=vout}
+N -20 0 -20 -30 {}
+N 260 0 260 -30 {}
+N -260 100 -20 100 {lab=ac_p}
+N -20 100 160 100 {lab=ac_p}
+N -20 30 -20 100 {lab=ac_p}
+N 220 0 160 0 {lab=ac_p}
+N 160 0 160 100 {lab=ac_p}
+N 20 0 80 0 {lab=ac_n}
+N 80 0 80 130 {lab=ac_n}
+N 80 130 480 130 {lab=ac_n}
+N 260 30 260 130 {lab=ac_n}

@@ -4,130 +4,121 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -100 380 0 0 {name=p3 lab=s}
-C {ipin.sym} -100 420 0 0 {name=p4 lab=g}
-C {ipin.sym} -100 -200 0 0 {name=p2 lab=r}
-C {ipin.sym} -100 460 0 0 {name=p5 lab=rb}
-C {ipin.sym} -100 -300 0 0 {name=p1 lab=clr}
-C {opin.sym} 1260 100 0 0 {name=p6 lab=q}
-C {opin.sym} 1260 -120 0 0 {name=p7 lab=qb}
-C {iopin.sym} -100 -420 0 0 {name=p8 lab=vddc}
-C {iopin.sym} -100 -390 0 0 {name=p9 lab=gnd}
-T {Reset-dominant SR latch: q = NOR(qb, r, clr), qb = NOT(q + s g rb)} -100 -520 0 0 0.3 0.3 {}
-T {r and rb come from the delay cell, clr from bias-good} -100 -480 0 0 0.2 0.2 {}
-T {q = NOR(qb, r, clr)} 160 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=MP3 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {3-high stack onto 35 fF of wire} 250 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MP4 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {3-high stack onto 35 fF of wire} 250 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=MP5 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {3-high stack onto 35 fF of wire} 250 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 60 0 0 {name=MN3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {minimum, holds q low} 250 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 60 0 0 {name=MN4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {reset pulls q and its wire low fast} 370 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 60 0 0 {name=MN5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {minimum, static clear} 490 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 -330 0 1 {name=l10 lab=vddc}
-C {lab_pin.sym} 220 -300 0 1 {name=l11 lab=vddc}
-C {lab_pin.sym} 220 -200 0 1 {name=l12 lab=vddc}
-C {lab_pin.sym} 220 -100 0 1 {name=l13 lab=vddc}
-C {lab_pin.sym} 220 90 0 1 {name=l14 lab=gnd}
-C {lab_pin.sym} 220 60 0 1 {name=l15 lab=gnd}
-C {lab_pin.sym} 340 90 0 1 {name=l16 lab=gnd}
-C {lab_pin.sym} 340 60 0 1 {name=l17 lab=gnd}
-C {lab_pin.sym} 460 90 0 1 {name=l18 lab=gnd}
-C {lab_pin.sym} 460 60 0 1 {name=l19 lab=gnd}
-N 220 -270 220 -230 {}
-N 220 -170 220 -130 {}
-N 220 -70 220 -40 {lab=q}
-N 220 -40 220 30 {lab=q}
-N 220 -40 340 -40 {lab=q}
-N 340 -40 340 30 {lab=q}
-N 340 -40 460 -40 {lab=q}
-N 460 -40 460 30 {lab=q}
-N 460 -40 600 -40 {lab=q}
-N -100 -300 120 -300 {lab=clr}
-N 120 -300 180 -300 {lab=clr}
-N -100 -200 100 -200 {lab=r}
-N 100 -200 180 -200 {lab=r}
-N 120 -300 120 200 {lab=clr}
-N 120 200 400 200 {lab=clr}
-N 400 200 400 60 {lab=clr}
-N 400 60 420 60 {lab=clr}
-N 100 -200 100 220 {lab=r}
-N 100 220 280 220 {lab=r}
-N 280 220 280 60 {lab=r}
-N 280 60 300 60 {lab=r}
-C {lab_pin.sym} 180 -100 0 0 {name=l20 lab=qb}
-C {lab_pin.sym} 180 60 0 0 {name=l21 lab=qb}
-T {qb = NOT(q + s g rb)} 660 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=MP6 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {in series with the set inputs, wide for qb's wire} 750 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -180 0 0 {name=MP7 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {rb, restores qb after reset} 750 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 -180 0 0 {name=MP8 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {lifts qb once s falls} 870 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 -180 0 0 {name=MP9 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {lifts qb once g falls} 990 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MN10 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {minimum, holds qb low} 750 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=MN6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {set stack of three, sets in 0.5 ns} 890 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 100 0 0 {name=MN7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {set stack of three} 890 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 200 0 0 {name=MN9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {set stack of three, blocked during reset} 890 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 720 -330 0 1 {name=l22 lab=vddc}
-C {lab_pin.sym} 720 -300 0 1 {name=l23 lab=vddc}
-C {lab_pin.sym} 720 -180 0 1 {name=l24 lab=vddc}
-C {lab_pin.sym} 840 -180 0 1 {name=l25 lab=vddc}
-C {lab_pin.sym} 960 -180 0 1 {name=l26 lab=vddc}
-C {lab_pin.sym} 720 30 0 1 {name=l27 lab=gnd}
-C {lab_pin.sym} 860 230 0 1 {name=l28 lab=gnd}
-C {lab_pin.sym} 720 0 0 1 {name=l29 lab=gnd}
-C {lab_pin.sym} 860 0 0 1 {name=l30 lab=gnd}
-C {lab_pin.sym} 860 100 0 1 {name=l31 lab=gnd}
-C {lab_pin.sym} 860 200 0 1 {name=l32 lab=gnd}
-N 720 -270 720 -240 {lab=y1}
-N 720 -240 720 -210 {lab=y1}
-N 720 -240 840 -240 {lab=y1}
-N 840 -240 840 -210 {lab=y1}
-N 840 -240 960 -240 {lab=y1}
-N 960 -240 960 -210 {lab=y1}
-N 720 -150 720 -120 {lab=qb}
-N 840 -150 840 -120 {lab=qb}
-N 960 -150 960 -120 {lab=qb}
-N 720 -120 840 -120 {lab=qb}
-N 840 -120 860 -120 {lab=qb}
-N 860 -120 960 -120 {lab=qb}
-N 960 -120 1120 -120 {lab=qb}
-N 1120 -120 1260 -120 {lab=qb}
-N 720 -120 720 -30 {lab=qb}
-N 860 -120 860 -30 {lab=qb}
-N 860 30 860 70 {}
-N 860 130 860 170 {}
-N 600 -40 600 -300 {lab=q}
-N 600 -300 680 -300 {lab=q}
-N 600 -40 600 0 {lab=q}
-N 600 0 680 0 {lab=q}
-N 600 -40 1000 -40 {lab=q}
-N 1000 -40 1000 100 {lab=q}
-N 1000 100 1180 100 {lab=q}
-N 1180 100 1260 100 {lab=q}
-N -100 380 780 380 {lab=s}
-N 780 380 780 0 {lab=s}
-N 780 0 820 0 {lab=s}
-N 780 0 780 -180 {lab=s}
-N 780 -180 800 -180 {lab=s}
-N -100 420 800 420 {lab=g}
-N 800 420 800 100 {lab=g}
-N 800 100 820 100 {lab=g}
-N 800 420 900 420 {lab=g}
-N 900 420 900 -180 {lab=g}
-N 900 -180 920 -180 {lab=g}
-N -100 460 660 460 {lab=rb}
-N 660 460 820 460 {lab=rb}
-N 820 460 820 200 {lab=rb}
-N 660 460 660 -180 {lab=rb}
-N 660 -180 680 -180 {lab=rb}
+T {Reset-dominant SR latch: q = NOR(qb, r, clr), qb = NOT(q + s g rb)} -120 -620 0 0 0.3 0.3 {}
+T {r and rb come from the delay cell, clr from bias-good} -120 -580 0 0 0.2 0.2 {}
+T {q = NOR(qb, r, clr)} 230 -520 0 0 0.3 0.3 {}
+T {qb = NOT(q + s g rb)} 230 200 0 0 0.3 0.3 {}
+C {ipin.sym} -100 660 0 0 {name=p3 lab=s}
+C {ipin.sym} -100 760 0 0 {name=p4 lab=g}
+C {ipin.sym} -100 -270 0 0 {name=p2 lab=r}
+C {ipin.sym} -100 480 0 0 {name=p5 lab=rb}
+C {ipin.sym} -100 -370 0 0 {name=p1 lab=clr}
+C {opin.sym} 1080 -80 0 0 {name=p6 lab=q}
+C {opin.sym} 1080 570 0 0 {name=p7 lab=qb}
+C {iopin.sym} -100 -450 0 1 {name=p8 lab=vddc}
+C {iopin.sym} -100 140 0 1 {name=p9 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -370 0 0 {name=MP3 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {3-high stack onto 35 fF of wire} 415 -378 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -270 0 0 {name=MP4 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {3-high stack onto 35 fF of wire} 415 -278 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -170 0 0 {name=MP5 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {3-high stack onto 35 fF of wire} 415 -178 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 40 0 0 {name=MN3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum, holds q low} 330 78 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 40 0 0 {name=MN4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {reset pulls q and} 550 78 0 0 0.2 0.2 {}
+T {its wire low fast} 550 96 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 40 0 0 {name=MN5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum, static clear} 770 78 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 340 0 0 {name=MP6 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {in series with the set inputs, wide for qb's wire} 415 332 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 480 0 0 {name=MP7 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {rb, restores qb} 330 518 0 0 0.2 0.2 {}
+T {after reset} 330 536 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 480 0 0 {name=MP8 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {lifts qb once s falls} 550 518 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 480 0 0 {name=MP9 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {lifts qb once g falls} 770 518 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 660 0 0 {name=MN10 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum, holds qb low} 910 698 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 660 0 0 {name=MN6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {set stack of three, sets in 0.5 ns} 415 652 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 760 0 0 {name=MN7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {set stack of three} 415 752 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 860 0 0 {name=MN9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {set stack of three, blocked during reset} 415 852 0 0 0.2 0.2 {}
+N 320 -340 320 -300 {}
+N 320 -240 320 -200 {}
+N 320 370 320 410 {}
+N 320 410 320 450 {}
+N 320 410 760 410 {}
+N 760 410 760 450 {}
+N 540 410 540 450 {}
+N 320 690 320 730 {}
+N 320 790 320 830 {}
+N -100 -450 326 -450 {lab=vddc}
+N -100 140 760 140 {lab=gnd}
+N 320 -400 320 -450 {lab=vddc}
+N 320 -370 320 -400 {}
+N 320 -170 326 -170 {lab=vddc}
+N 326 -170 326 -450 {lab=vddc}
+N 320 -270 326 -270 {lab=vddc}
+N -100 -370 280 -370 {lab=clr}
+N -100 -270 280 -270 {lab=r}
+N 240 -170 280 -170 {lab=qb}
+N 320 -140 320 -80 {lab=q}
+N 320 -80 320 10 {lab=q}
+N 320 -80 1080 -80 {lab=q}
+N 540 10 540 -80 {lab=q}
+N 760 10 760 -80 {lab=q}
+N 320 40 320 70 {}
+N 320 70 320 140 {lab=gnd}
+N 240 40 280 40 {lab=qb}
+N 540 40 540 70 {}
+N 540 70 540 140 {lab=gnd}
+N 460 40 500 40 {lab=r}
+N 760 40 760 70 {}
+N 760 70 760 140 {lab=gnd}
+N 680 40 720 40 {lab=clr}
+N -100 260 766 260 {lab=vddc}
+N -100 960 900 960 {lab=gnd}
+N 320 310 320 260 {lab=vddc}
+N 320 340 320 310 {}
+N 240 340 280 340 {lab=q}
+N 320 480 326 480 {lab=vddc}
+N 326 480 326 260 {lab=vddc}
+N 320 510 320 570 {lab=qb}
+N 540 480 546 480 {lab=vddc}
+N 546 480 546 260 {lab=vddc}
+N 540 510 540 570 {lab=qb}
+N 460 480 500 480 {lab=s}
+N 760 480 766 480 {lab=vddc}
+N 766 480 766 260 {lab=vddc}
+N 760 510 760 570 {lab=qb}
+N 680 480 720 480 {lab=g}
+N 320 570 1080 570 {lab=qb}
+N -100 480 280 480 {lab=rb}
+N 320 630 320 570 {lab=qb}
+N 900 630 900 570 {lab=qb}
+N 900 660 900 690 {}
+N 900 690 900 960 {lab=gnd}
+N 820 660 860 660 {lab=q}
+N 320 660 326 660 {lab=gnd}
+N 326 660 326 960 {lab=gnd}
+N 320 760 326 760 {lab=gnd}
+N 320 860 320 890 {}
+N 320 890 320 960 {lab=gnd}
+N -100 660 280 660 {lab=s}
+N -100 760 280 760 {lab=g}
+N 240 860 280 860 {lab=rb}
+C {lab_pin.sym} 240 -170 0 0 {name=l101 lab=qb}
+C {lab_pin.sym} 240 40 0 0 {name=l102 lab=qb}
+C {lab_pin.sym} 460 40 0 0 {name=l103 lab=r}
+C {lab_pin.sym} 680 40 0 0 {name=l104 lab=clr}
+C {lab_pin.sym} -100 260 0 0 {name=l105 lab=vddc}
+C {lab_pin.sym} -100 960 0 0 {name=l106 lab=gnd}
+C {lab_pin.sym} 240 340 0 0 {name=l107 lab=q}
+C {lab_pin.sym} 460 480 0 0 {name=l108 lab=s}
+C {lab_pin.sym} 680 480 0 0 {name=l109 lab=g}
+C {lab_pin.sym} 820 660 0 0 {name=l110 lab=q}
+C {lab_pin.sym} 240 860 0 0 {name=l111 lab=rb}
