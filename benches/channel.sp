@@ -41,10 +41,18 @@ Vgoodb goodb_src 0 pwl(0 0 5n {vcontrol} 60n {vcontrol} 60.3n 0)
 Rgood good_src bgood 1k
 Rgoodb goodb_src bgoodb 1k
 
-* code 3'b100 through 1 kohm, other channel held off
-Rdly2 dly2 vddc 1k
-Rdly1 dly1 0 1k
-Rdly0 dly0 0 1k
+* on-time code through 1 kohm, other channel held off
+* The code comes from the corner's parameters (3'b100), so that a sweep can
+* set it with --at code=N.
+* A braced expression with a minus sign inside a B source came out wrong
+* (code 7 gave -1 on dly1), so the bits are parameters of their own.
+.param bit2={floor(code/4)} bit1={floor(code/2) - 2*floor(code/4)} bit0={code - 2*floor(code/2)}
+Bdly2 code2 0 V = bit2*v(vddc)
+Bdly1 code1 0 V = bit1*v(vddc)
+Bdly0 code0 0 V = bit0*v(vddc)
+Rdly2 dly2 code2 1k
+Rdly1 dly1 code1 1k
+Rdly0 dly0 code0 1k
 Rother other_on 0 1k
 
 xdut ac vddc 0 pgnd vbn bgood bgoodb dly2 dly1 dly0 gate_on other_on channel

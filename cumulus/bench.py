@@ -46,13 +46,13 @@ def steady_deck(context):
             f".include {context.netlist}\n{body}")
 
 
-def measure_arguments(folder):
+def measure_arguments(folder, amplitude=AMPLITUDE, rload=RLOAD):
     """The steady bench's post line, with this run's record, amplitude and load."""
     configuration = tomllib.loads(CONFIGURATION.read_text())
     posts = [bench.get("post") for bench in configuration.get("bench", []) if bench.get("name") == "steady"]
     if len(posts) != 1 or not posts[0]:
         raise BlockError(f"{CONFIGURATION.name} has no single steady bench with a post line")
-    line = Template(posts[0]).substitute(SIGNOFF_DIR=folder, SIGNOFF_VDD=f"{AMPLITUDE:g}", SIGNOFF_RLOAD=f"{RLOAD:g}")
+    line = Template(posts[0]).substitute(SIGNOFF_DIR=folder, SIGNOFF_VDD=f"{amplitude:g}", SIGNOFF_RLOAD=f"{rload:g}")
     words = shlex.split(line)
     if words[:4] != ["python3", "-m", "cumulus.measure", "steady"]:
         raise BlockError(f"unexpected steady post line: {posts[0]}")

@@ -165,14 +165,21 @@ def figures_in(text):
     return figures
 
 
-def check_output(text, name, where):
-    """Fail on the first ngspice error, failed measure or error echoed by a deck."""
+def error_line(text):
+    """The first ngspice error, failed measure or error echoed by a deck, or None."""
     for line in text.splitlines():
         # the kit's resistor model reports its own operating limits, which are no error
         if "OSDI(debug)" in line:
             continue
         if any(pattern.search(line) for pattern in ERROR_PATTERNS):
-            raise BlockError(f"{name}: {line.strip()}; see {where}")
+            return line.strip()
+    return None
+
+
+def check_output(text, name, where):
+    line = error_line(text)
+    if line is not None:
+        raise BlockError(f"{name}: {line}; see {where}")
 
 
 def figures_of(name, tag, values, context, log, *names):

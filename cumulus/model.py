@@ -174,6 +174,34 @@ def with_offset(blocks, shift_v):
     return dataclasses.replace(blocks, trip_v=blocks.trip_v + shift_v)
 
 
+def between(colder, warmer, temp_c):
+    """Blocks at temp_c, linear between block results taken at two temperatures.
+
+    The diode's saturation current moves by decades over the range, so it is
+    interpolated on a log scale.
+    """
+    if not colder.temp_c < warmer.temp_c:
+        raise ModelError(f"blocks at {colder.temp_c} and {warmer.temp_c} C do not bracket a range")
+    if colder.vddc_v.shape != warmer.vddc_v.shape or np.any(colder.vddc_v != warmer.vddc_v):
+        raise ModelError("blocks at two temperatures are taken at different VDDC")
+    if np.any(colder.slew_v_per_ns != warmer.slew_v_per_ns):
+        raise ModelError("blocks at two temperatures are taken at different slews")
+
+    share = (temp_c - colder.temp_c) / (warmer.temp_c - colder.temp_c)
+    values = {}
+    for entry in dataclasses.fields(Blocks):
+        name = entry.name
+        if name in ("corner", "vddc_v", "slew_v_per_ns"):
+            continue
+        low, high = getattr(colder, name), getattr(warmer, name)
+        if name == "diode_is_a":
+            values[name] = math.exp(math.log(low) + share * (math.log(high) - math.log(low)))
+        else:
+            values[name] = low + share * (high - low)
+    values["temp_c"] = float(temp_c)
+    return dataclasses.replace(colder, **values)
+
+
 # operating point
 
 def resistance_scale(temp_c, reference_c):
