@@ -801,3 +801,62 @@ each start-up run at about 1,090 s of wall time. Every simulation ran about
 1.6 times as long, so the machine's speed, not the design, decided whether
 the budget held. With the three start-up runs at some 18 CPU minutes each on
 a slow machine, the budget is open again (signoff/pending, ci_cpu_budget).
+
+On-time code of the channel bench
+---------------------------------
+
+For the code sweep the channel bench takes its code from a parameter, which
+each corner of ``signoff/channel.toml`` and ``signoff/crossings.toml`` sets to
+3'b100 and ``--at code=N`` overrides. The first version drove each code pin
+from a B source whose value was a braced expression with a minus sign in it,
+and code 3'b111 gave exactly the pulse of 3'b100. A deck of its own showed why:
+ngspice evaluated ``{floor(code/2) - 2*floor(code/4)}`` inside the B source to
+-1 instead of 1, so dly1 and dly0 were driven below ground. Each bit is now a
+``.param`` of its own and the B source multiplies it by VDDC. At code 3'b100
+the channel bench gives the same 9.464 ns as before at typical.
+
+Sweep point stopped at fast_cold
+--------------------------------
+
+In ``make sweep`` the steady run at fast_cold, 3.3 V and 5 kohm stopped with
+"timestep too small" at 418 ns, in the sixth cycle, with ngspice naming the
+coil's node (finding 33 of the design review); the runs at 3 and 10 kohm on
+either side finished. Copies of the stopped run, run by hand outside CI, showed
+that neither a higher iteration limit per time point (itl4 of 30 and 100) nor
+a 1 Tohm shunt on every node (rshunt) moves the stop, which came at
+418.371 ns each time. A finer maximum step carries through: 0.2 ns in
+152 CPU s and 0.125 ns in 197 CPU s. Since the bench's tolerances (reltol,
+chgtol, gear) stay as they are and a finer step is never less accurate,
+``cumulus.points`` now runs a steady run that stopped on its time step once
+more at 0.2 ns (``--rerun-step``), with the corner's own models and cells, and
+keeps the first stop beside the rerun's figures. That point gave PCE 74.3%,
+VCR 0.961 and 21.1% reverse charge. The CI benches are unchanged, since no
+CI run has stopped this way. A stop that a finer step does not cure would
+stay a row with its error.
+
+Model against temperature
+-------------------------
+
+The model first scaled the switch and pair resistance from the corner's
+block results by the lattice-scattering law, R ~ T^1.5. At typical, 3.3 V
+and 1 kohm that gave VCR 0.868 at 85 C, below the 0.888 that the transistors
+gave at the same point (``make sweep``), because the blocks themselves show
+a smaller drift: from 25 to 85 C the switch's resistance rises by 23% and
+the pair's by 11%, against 32% from the law. The sweep now runs the model
+bench at typical process at -20 and 85 C as well, and the model interpolates
+every block result between the temperatures at which it was taken (the
+diode's saturation current on a log scale), keeping the law only outside
+them. At 85 C the model then gives VCR 0.882 and PCE 85.3% against 0.888 and
+85.7% on the transistors, and at -20 C 0.903 and 87.2% against 0.906 and
+87.3%.
+
+Model above VDDC 3.0 V
+----------------------
+
+The model's block results are taken at VDDC of 1.8, 2.4 and 3.0 V and held
+at the ends. At 3.3 V and loads above about 1.2 kohm the output rises to
+3.2 V, and the model then uses the 3.0 V results for the control's energy,
+the on-time and the resistances. Its PCE there reads 1.2 to 2.3 points above
+the transistors' at 10 kohm, against within 0.4 points at 1 kohm. A block
+point at 3.3 V would close the gap, but 3.3 V is outside the output range
+that the model is for, so it was not added.

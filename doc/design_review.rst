@@ -360,8 +360,7 @@ Results of the drawn channel
 ----------------------------
 
 The results of the drawn channel were reviewed against what the model and
-the datasheet will need from them. Findings 30 and 31 concern the sweeps and
-the datasheet, which are not built yet, and are added with them.
+the datasheet will need from them.
 
 .. list-table::
    :header-rows: 1
@@ -390,6 +389,34 @@ the datasheet, which are not built yet, and are added with them.
        after the current has reversed (CI run of commit 777364c). The model
        gives 20.1% at typical, because it opens the switch later (design
        notes).
+   * - 30
+     - The on-time and the built-in offset are fixed, while the conduction
+       window shrinks and the terminal falls more slowly near zero as the
+       load gets lighter. Between and beyond the specification's two load
+       points, reverse charge rises steeply and the closing runs earlier.
+     - outside the specification's rows, inside an implant's use (light
+       loads while the sensor sleeps)
+     - The datasheet states the load range over which each row holds, from
+       transistor points at several loads and corners and the model between
+       them. An on-time that follows the current zero is planned after the
+       specification is built.
+     - ``make sweep`` on the extracted channel, 1 to 10 kohm at 2.2, 2.75 and
+       3.3 V at every corner. Confirmed: reverse charge stays within 5% up to
+       2 kohm at both amplitudes and reaches 6.2 to 9.1% at 3 kohm and 32 to
+       41% at 10 kohm (3.3 V), and the closing moves from -0.14 to -0.85 ns
+       at typical. Stated in the datasheet, not fixed.
+   * - 31
+     - The output is not regulated, so at 3.3 V any load lighter than the
+       row's pushes VOUT above the 3.0 V ceiling of the output range and of
+       the model card's device limits.
+     - output range and device stress at light load
+     - Output regulation after the specification (output_regulator on the
+       pending list). Until then the datasheet states it plainly.
+     - ``make sweep``. Confirmed: at 3.3 V, 1.5 kohm already gives 3.03 to
+       3.04 V and 10 kohm 3.18 V, with the open switch's drain at 3.25 V. The
+       model puts the edge at 1.27 to 1.35 kohm, and below about 3.1 V peak
+       the output stays within 3.0 V at every load. Open, stated in the
+       datasheet.
    * - 32
      - The settled-output acceptance sits close to its edge: the forty steady
        records of one whole run had -3.2 to +2.5 mV still to go against
@@ -411,4 +438,12 @@ the datasheet, which are not built yet, and are added with them.
      - Each sweep point that stops becomes a row with its error, and the
        bench's step control is made to carry through without loosening the
        tolerances that the rows use.
-     - Open: the sweeps are not built yet (signoff/pending, datasheet).
+     - ``make sweep`` and pytest (a stopped run is a row with its error, a
+       rerun never takes a coarser step). Built: in the sweep the run at
+       fast_cold, 3.3 V, 5 kohm stopped at 418 ns on the coil's node; a
+       higher iteration limit and a shunt on every node did not move the
+       stop, and a rerun at a 0.2 ns maximum step with every tolerance
+       unchanged carried through (PCE 74.3%, reverse charge 21.1%). Its row
+       keeps the first stop beside the rerun's figures. Closed for the
+       sweeps; the CI benches keep their step, since none of their runs has
+       stopped.

@@ -75,11 +75,24 @@ The device stress at 3.3 V peak, from the same run on the extracted channel: the
 
 The whole `.ci/run` of commit 777364c took 98.8 CPU minutes (user 98.3, system 0.4) and 16.0 minutes on 8 cores, within the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes. Its model bench took 2.5 CPU minutes (1.1 for the block simulations, 1.4 for its steady run), and the comparator fault's check 13 s. The whole run of commit adb2c27 an hour later, with the same simulations (only the model bench's Python code was reorganised), took 154.2 CPU minutes (user 153.6, system 0.6) and 25.1 minutes, over the budget: each simulation ran about 1.6 times as long (the model bench's steady run 135.6 against 85.3 CPU s). Earlier whole runs of the same transistor benches took 126.7 to 158.2 CPU minutes (commits 690c4cb, b896209 and 73fda87). The machine's speed alone moves the figure by more than half, so the budget is not held on a slow machine, and it stands on the pending list. The design notes ("CPU time of the drawn channel") give the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
 
+## Datasheet and sweeps
+
+The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives the macro's operation, ports, operating conditions and sign-off figures at every corner, the device stress, the layout and each leaf cell's schematic, with curves of PCE, VCR, output and reverse charge against amplitude, load and temperature. Its load range comes from `make sweep`, which runs outside CI:
+
+- the model bench at the three corners and at typical process at -20 and 85 C, and the model over 2.2 to 3.3 V, 1 to 10 kohm and -20 to 85 C (`cumulus/sweep.py`, 280 points, `doc/sweeps/model.csv`);
+- steady runs on the extracted channel at 1, 1.5, 2, 3, 5 and 10 kohm at 3.3 V, 1, 2, 3, 5 and 10 kohm at 2.2 V, at the three corners and the two crossings (3.3 V), at 2.75 V, and at typical process at -20 and 85 C, gathered by `cumulus/points.py` into `doc/sweeps/transistor.csv` (60 points);
+- the channel bench at every on-time code at typical and slow_cold (`doc/sweeps/code.csv`);
+- one start-up run at typical, whose record the plots use.
+
+A point whose run stops is a row with its error. A steady run that stops with "timestep too small" is run once more at a 0.2 ns maximum step instead of 0.25 ns, every tolerance unchanged, and its row keeps the first stop (in the sweep of commit f088c75, one point: fast_cold, 3.3 V, 5 kohm). `make plots` draws `doc/plots/` from the CSV files and the sweep's records, and `make schematics` draws `doc/schematics/` from the leaf schematics.
+
+In short, every row holds together from 1 kohm to about 1.2 kohm at 3.3 V peak and from 1 to about 2.4 kohm at 2.2 V peak. Lighter loads keep the function rows (one pulse a cycle, no gate overlap) but lift the output above 3.0 V at 3.3 V peak (the output is not regulated) and raise reverse charge, because the on-time and the built-in offset are fixed (design review findings 30 and 31). `make sweep` of commit f088c75 on a fresh clone took 158.6 CPU minutes (user 158.0, system 0.6) and 45.9 minutes with JOBS=7 on 8 cores.
+
 ## Model
 
 `cumulus/model.py` is a cycle-level model of the rectifier on its tank, written as its equations read. The coil current and the tank voltage are its states, and the rectifier is a branch across the tank: one PMOS of the pair in series with the low terminal's switch. The switch channel conducts in proportion to its gate's overdrive, and the switch still conducts as a diode from PGND once its terminal falls below ground. The comparator trips where its falling terminal reaches the built-in offset (trip_v), the gate reaches VDDC/2 one delay later, and it falls again after the on-time. The control draws its quiescent power and an energy per cycle from the output. The model solves the periodic steady state for an amplitude, a load and a temperature, with the output set by charge balance and the EMF by the amplitude, and returns PCE, VCR, the settled output, reverse charge, open_current_pct, the closing time and every loss. One operating point takes 2 to 3 CPU seconds.
 
-Its parameters are block results, which `cumulus/blocks.py` simulates at the corner through the decks in `benches/model/`. They are taken at VDDC of 1.8, 2.4 and 3.0 V, which the model interpolates at its own output. The typical column is from the model bench in the CI run of commit 777364c.
+Its parameters are block results, which `cumulus/blocks.py` simulates at the corner through the decks in `benches/model/`. They are taken at VDDC of 1.8, 2.4 and 3.0 V, which the model interpolates at its own output and holds beyond the ends. Away from the temperature of its blocks the model interpolates between block results taken at other temperatures (`model.between`, which the sweep feeds with results at -20, 25 and 85 C at typical process), and otherwise scales the resistances by T^1.5 and the diode by its junction law. The typical column is from the model bench in the CI run of commit 777364c.
 
 | Block result | Taken on | Typical, VDDC 3.0 V |
 |---|---|---|
@@ -136,6 +149,17 @@ The channel cell (`spice/channel.sp`) is drawn as one layout (see Layout above),
 | gate_on | output | High while this channel's pulse latch is set or its switch gate is above an NMOS threshold |
 | other_on | input | The other channel's gate_on, which keeps this channel's pulse latch from setting while high |
 
+## Pending
+
+`signoff/pending` lists what is not met or not built, and CI prints it:
+
+| Key | Why |
+|---|---|
+| output_regulator | Output regulation is not built. With one fixed path resistance a slow die at 85 C misses VCR 0.88 while a fast die at -20 C exceeds the 3.0 V output limit, and at 3.3 V peak any load above about 1.2 kohm lifts the output over 3.0 V. |
+| crossings:spec:vcr_3v3_crossing | VCR 0.875 at slow_hot, 3.3 V, 1 kohm |
+| crossings:spec:vout_max_crossing | VOUT 3.010 V at fast_cold, 3.3 V, 1 kohm |
+| ci_cpu_budget | The whole CI run has taken 98.8 to 154.2 CPU minutes for the same simulations, depending on the machine's speed, against 150 budgeted |
+
 ## Getting started
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, KLayout, ngspice, GNU make, Python 3.11 and `signoff`, the sign-off command installed on the project's machines. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
@@ -147,7 +171,7 @@ make rectify    # netlists, then the steady bench at typical: prints PCE, VCR an
 make test       # what CI runs: netlists, pytest, and signoff run on each configuration in signoff/
 ```
 
-`make` creates the Python environment (numpy, scipy, matplotlib, pytest) in `build/venv` on first use, and `.ci/run` checks the tools and then calls `make test`. `make layout` draws the channel into `build/layout/channel.gds`, `make picture` redraws `doc/channel_layout.png` from it, and `make straps` prints the switch path's strap and via resistance. `make model` runs the model bench at typical. `make review` runs the review's start-up cases outside CI (`benches/review/`), on the schematic channel.
+`make` creates the Python environment (numpy, scipy, matplotlib, pillow, pytest) in `build/venv` on first use, and `.ci/run` checks the tools and then calls `make test`. `make layout` draws the channel into `build/layout/channel.gds`, `make picture` redraws `doc/channel_layout.png` from it, and `make straps` prints the switch path's strap and via resistance. `make model` runs the model bench at typical. `make review` runs the review's start-up cases outside CI (`benches/review/`), on the schematic channel. `make sweep` runs the characterisation above (set `JOBS`, default 2, to the cores to use), `make plots` redraws the datasheet's curves from its results, and `make schematics` redraws the schematic pictures, which needs rsvg-convert and pngquant (Debian's librsvg2-bin and pngquant).
 
 ## Layout of the repository
 
@@ -160,9 +184,10 @@ make test       # what CI runs: netlists, pytest, and signoff run on each config
 | `cumulus/measure.py` | measurement of PCE, VCR, reverse charge, settling, timing and device stress from a bench record |
 | `cumulus/model.py` | the cycle-level model of the rectifier on its tank |
 | `cumulus/blocks.py`, `cumulus/bench.py` | the model bench: block simulations at the corner, the model and one steady run |
+| `cumulus/sweep.py`, `cumulus/points.py`, `cumulus/plots.py` | `make sweep` and `make plots`: the model's sweep, the transistor points gathered from `signoff sim`, the datasheet's curves |
 | `tests/` | pytest tests of the measurement, the model and the model bench's own code, `tests/cases/` with their input files, and `tests/faults/` with the planted faults |
 | `signoff/` | `cumulus.toml` (the locked rows and the project's own), `crossings.toml`, `channel.toml` (the drawn channel: DRC, LVS and its bench), `pending` |
-| `doc/` | `design_review.rst`, `design_notes.rst`, `channel_layout.png` (made by `make picture`) |
+| `doc/` | `datasheet.rst`, `design_review.rst`, `design_notes.rst`, `channel_layout.png` (made by `make picture`), `sweeps/` (made by `make sweep`), `plots/` (`make plots`), `schematics/` and `schematics.sh` (`make schematics`) |
 
 ## Benches
 
@@ -172,7 +197,7 @@ The bench drives a 250 nH coil with 1.78 ohm in series from a sinusoidal EMF, wi
 
 PCE is the power into the load network over the power into AC_P and AC_N. VCR is the settled output over the measured amplitude, and vout_v is that VCR times the row's amplitude. Reverse charge is the charge a switch passes from AC to PGND over its forward charge, in the worst single cycle of either switch. A missed pulse is any cycle in which a switch gate does not rise exactly once, and both_on_ns is the time both switch gates spend above 0.4 V together. open_current_pct is the switch current when its gate falls through VDDC/2, as a share of that cycle's peak switch current, and negative once the current has reversed. It is printed as the lowest (open_current_pct) and highest (open_current_best_pct) over the measured cycles of both switches.
 
-Every run uses gear integration with reltol 1e-4 and chgtol 1e-12, the steady run a 0.25 ns maximum step, and the start-up run reltol 1e-3 with the default chgtol and trtol 12 at a 0.25 ns step; the design notes give the accuracy of each against tighter runs and why. `channel` runs the channel alone for four cycles: its terminal is driven through 9.1 ohm by a clipped sine fitted to the terminal of the steady bench at typical, 3.3 V and 1 kohm, VDDC is 0.897 of the amplitude through 2 ohm, the bias line comes from a diode-connected device fed 10 uA with the bias mirror's MIM capacitor, and bias-good is released after 60 ns. It prints the switch gate's pulse width and its closing time against the source's zero crossing, the gate's rise time, the terminal's lowest voltage while the switch is on, and the number of pulses. `model` is the command `python3 -m cumulus.bench`: the block simulations of the model (`benches/model/`, with the corner's models and the bench's cells put in front by `cumulus.blocks`), then `benches/steady.sp` at 3.3 V and 1 kohm with both channels on the extracted netlist and the steady bench's own measurement, then the model at the same point. It prints pce_model_pct, pce_transistor_pct, pce_error_pts, vcr_model and the model's and the transistors' reverse charge, opening current, closing time and control power side by side. Any ngspice error, failed measure or missing figure fails it. The block benches run one cell with its real neighbours: `delay.sp` the delay cell fed from a bias_mirror and loaded by both latches, at every code, `comparator.sp` and `rearm.sp` their cells with a terminal driven through a source impedance. On these benches the corner's vdd is VDDC.
+Every run uses gear integration with reltol 1e-4 and chgtol 1e-12, the steady run a 0.25 ns maximum step, and the start-up run reltol 1e-3 with the default chgtol and trtol 12 at a 0.25 ns step; the design notes give the accuracy of each against tighter runs and why. `channel` runs the channel alone for four cycles: its terminal is driven through 9.1 ohm by a clipped sine fitted to the terminal of the steady bench at typical, 3.3 V and 1 kohm, VDDC is 0.897 of the amplitude through 2 ohm, the bias line comes from a diode-connected device fed 10 uA with the bias mirror's MIM capacitor, and bias-good is released after 60 ns. The on-time code comes from the corner's parameter `code` (3'b100), which `--at code=N` overrides for the code sweep. It prints the switch gate's pulse width and its closing time against the source's zero crossing, the gate's rise time, the terminal's lowest voltage while the switch is on, and the number of pulses. `model` is the command `python3 -m cumulus.bench`: the block simulations of the model (`benches/model/`, with the corner's models and the bench's cells put in front by `cumulus.blocks`), then `benches/steady.sp` at 3.3 V and 1 kohm with both channels on the extracted netlist and the steady bench's own measurement, then the model at the same point. It prints pce_model_pct, pce_transistor_pct, pce_error_pts, vcr_model and the model's and the transistors' reverse charge, opening current, closing time and control power side by side. Any ngspice error, failed measure or missing figure fails it. The block benches run one cell with its real neighbours: `delay.sp` the delay cell fed from a bias_mirror and loaded by both latches, at every code, `comparator.sp` and `rearm.sp` their cells with a terminal driven through a source impedance. On these benches the corner's vdd is VDDC.
 
 Each configuration plants its own faults in a copy of the project, and `signoff run` checks that a row or check catches each. All three were caught in the CI run of commit 777364c.
 
