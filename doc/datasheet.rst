@@ -190,21 +190,21 @@ Outside that range the macro still rectifies, every switch fires once a cycle
 and the two gates never overlap, but two things go wrong as the load gets
 lighter. First, the output is not regulated, so at 3.3 V peak any load above
 about 1.2 kohm lifts VOUT over 3.0 V (3.18 V at 10 kohm), beyond the output
-range and the 3.0 V that the model card gives for sg13_hv. Second, the
-on-time and the built-in offset are fixed, while the conduction window
-shrinks and the terminal falls more slowly near zero as the load gets
-lighter. The switch then
-closes early and opens after its current has reversed, so reverse charge
-rises steeply (16 to 21% at 5 kohm and 32 to 41% at 10 kohm, 3.3 V peak), and
-with the control's fixed 0.5 mW, PCE falls to about 60% at 10 kohm. An on-time
-that follows the current zero and output regulation are planned after the
-specification is built (output_regulator on the pending list).
+range and the 3.0 V that the model card gives for sg13_hv. Second, the on-time
+and the built-in offset are fixed, while the conduction window shrinks and the
+terminal falls more slowly near zero as the load gets lighter. The switch then
+closes early and opens after its current has reversed, so reverse charge rises
+steeply (16 to 21% at 5 kohm and 32 to 41% at 10 kohm, 3.3 V peak), and with
+the control's nearly constant 0.5 to 0.6 mW, PCE falls to about 60% at 10
+kohm. An on-time that follows the current zero and output regulation are
+planned after the specification is built (output_regulator on the pending
+list).
 
 Electrical characteristics
 --------------------------
 
 The sign-off rows, with their figure at each corner, from the whole CI run of
-commit CIRUN (``signoff run`` of every configuration in ``signoff/``).
+commit cac9c4a (``signoff run`` of every configuration in ``signoff/``).
 Typical is tt at 25 C, slow_cold ss at -20 C with the passives at their
 worst-case end, and fast_hot ff at 85 C with the passives at their best-case
 end. Whole-circuit rows are on the extracted channel, the block rows on the
@@ -534,7 +534,7 @@ Sources
    * - Figures
      - Made by
    * - Electrical characteristics
-     - the whole CI run of commit CIRUN
+     - the whole CI run of commit cac9c4a
    * - ``doc/sweeps/transistor.csv``, ``doc/sweeps/code.csv``
      - ``make sweep`` (``signoff sim`` of the steady and channel benches,
        gathered by ``cumulus/points.py``) on commit f088c75

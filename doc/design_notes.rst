@@ -802,6 +802,15 @@ each start-up run at about 1,090 s of wall time. Every simulation ran about
 the budget held. With the three start-up runs at some 18 CPU minutes each on
 a slow machine, the budget is open again (signoff/pending, ci_cpu_budget).
 
+The whole CI run of commit cac9c4a, whose simulations are again the same
+(the channel bench now sets its code from a parameter, and the leaf
+schematics were redrawn with the same netlists), took 140.8 CPU minutes (user
+140.2, system 0.6) and 22.9 minutes on 8 cores, with the machine otherwise
+idle. The model bench's steady run took about 102 CPU s in ``make sweep`` an
+hour earlier, between the 85 and 136 s of the two runs above. The budget
+holds in that run, so ci_cpu_budget is off the pending list, but with 6% to
+spare a machine as slow as the one of commit adb2c27's run would exceed it.
+
 On-time code of the channel bench
 ---------------------------------
 

@@ -351,10 +351,10 @@ statuses are from the CI run named in the README.
      - The switch as 16 fingers of 10 um instead of 32 of 5 um, and the
        start-up and steady benches at a 0.25 ns maximum step (accuracy in the
        design notes).
-     - Open again: the CI run of commit 777364c, with the model bench, took
-       98.8 CPU minutes and that of commit adb2c27, with the same
-       simulations, 154.2, because every run was 1.6 times as slow on the
-       machine that day (design notes, signoff/pending).
+     - Met in the last run, at the margin: the whole CI run of commit
+       cac9c4a took 140.8 CPU minutes. The same simulations took 98.8 in the
+       run of commit 777364c and 154.2 in that of adb2c27, because the
+       machine's speed moved every run by up to 1.6 times (design notes).
 
 Results of the drawn channel
 ----------------------------

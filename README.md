@@ -31,7 +31,7 @@ From 0 V the rectifier starts passively through the PMOS pair and the switches' 
 
 ## Results
 
-Whole-circuit figures come from the extracted channel: both channel instances run on the netlist that `signoff` extracts from the drawn channel (the drawn devices with their junctions and the channel's wiring capacitance, no wire resistance), with pmos_pair and bias_mirror on their schematics. The channel's own rows come from its bench on the same extracted netlist, and the block rows from the cells' schematics. All are from the whole CI run of commit 777364c on a fresh clone: `signoff run` of `signoff/cumulus.toml`, `signoff/channel.toml` and `signoff/crossings.toml`. The circuit is that of commit b896209, and every transistor figure below is the same as in its run. Worst is the worst over the corners typical (tt, 25 C), slow_cold (ss, -20 C) and fast_hot (ff, 85 C), over the 16 mismatch samples at typical, or over the crossings slow_hot (ss, 85 C) and fast_cold (ff, -20 C).
+Whole-circuit figures come from the extracted channel: both channel instances run on the netlist that `signoff` extracts from the drawn channel (the drawn devices with their junctions and the channel's wiring capacitance, no wire resistance), with pmos_pair and bias_mirror on their schematics. The channel's own rows come from its bench on the same extracted netlist, and the block rows from the cells' schematics. All are from the whole CI run of commit cac9c4a on a fresh clone: `signoff run` of `signoff/cumulus.toml`, `signoff/channel.toml` and `signoff/crossings.toml`. The circuit is that of commit b896209 (the leaf schematics have since been redrawn with the same netlists), and every transistor figure below is the same as in its run and in that of commit 777364c. Worst is the worst over the corners typical (tt, 25 C), slow_cold (ss, -20 C) and fast_hot (ff, 85 C), over the 16 mismatch samples at typical, or over the crossings slow_hot (ss, 85 C) and fast_cold (ff, -20 C).
 
 | Row | Limit | Worst | At | Typical | From | Status |
 |---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ The strap and via resistance is computed by `make straps` from the drawing at th
 
 The device stress at 3.3 V peak, from the same run on the extracted channel: the open switch's drain reaches 3.16 V and its gate-drain 3.16 V (slow_cold), the PMOS pair's source-drain 3.13 V (fast_hot), and its gate-drain the whole differential amplitude, 3.30 V, by construction. All are above the 3.0 V that the model card gives for sg13_hv. Control devices whose node follows a coil terminal see VDDC plus the terminal's undershoot, up to about 3.3 V (read off runs of the cells alone, since no bench figure prints them). The design notes give the devices.
 
-The whole `.ci/run` of commit 777364c took 98.8 CPU minutes (user 98.3, system 0.4) and 16.0 minutes on 8 cores, within the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes. Its model bench took 2.5 CPU minutes (1.1 for the block simulations, 1.4 for its steady run), and the comparator fault's check 13 s. The whole run of commit adb2c27 an hour later, with the same simulations (only the model bench's Python code was reorganised), took 154.2 CPU minutes (user 153.6, system 0.6) and 25.1 minutes, over the budget: each simulation ran about 1.6 times as long (the model bench's steady run 135.6 against 85.3 CPU s). Earlier whole runs of the same transistor benches took 126.7 to 158.2 CPU minutes (commits 690c4cb, b896209 and 73fda87). The machine's speed alone moves the figure by more than half, so the budget is not held on a slow machine, and it stands on the pending list. The design notes ("CPU time of the drawn channel") give the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
+The whole `.ci/run` of commit cac9c4a on a fresh clone (CI=true, an empty HOME, `../shared` beside it) took 140.8 CPU minutes (user 140.2, system 0.6) and 22.9 minutes on 8 cores, within the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes, and printed SIGNOFF PASS for `cumulus` and `channel`, SIGNOFF OPEN for `crossings` (its two pending rows), every planted fault caught, and 126 pytest tests passed. The same simulations have taken 98.8 CPU minutes (commit 777364c) and 154.2 (commit adb2c27) on the same kind of machine, because its speed moved every run by up to 1.6 times, so the budget holds with 6% to spare and a machine as slow as that of the adb2c27 run would exceed it. The design notes ("CPU time of the drawn channel" and "CPU time with the model bench") give the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
 
 ## Datasheet and sweeps
 
@@ -92,7 +92,7 @@ In short, every row holds together from 1 kohm to about 1.2 kohm at 3.3 V peak a
 
 `cumulus/model.py` is a cycle-level model of the rectifier on its tank, written as its equations read. The coil current and the tank voltage are its states, and the rectifier is a branch across the tank: one PMOS of the pair in series with the low terminal's switch. The switch channel conducts in proportion to its gate's overdrive, and the switch still conducts as a diode from PGND once its terminal falls below ground. The comparator trips where its falling terminal reaches the built-in offset (trip_v), the gate reaches VDDC/2 one delay later, and it falls again after the on-time. The control draws its quiescent power and an energy per cycle from the output. The model solves the periodic steady state for an amplitude, a load and a temperature, with the output set by charge balance and the EMF by the amplitude, and returns PCE, VCR, the settled output, reverse charge, open_current_pct, the closing time and every loss. One operating point takes 2 to 3 CPU seconds.
 
-Its parameters are block results, which `cumulus/blocks.py` simulates at the corner through the decks in `benches/model/`. They are taken at VDDC of 1.8, 2.4 and 3.0 V, which the model interpolates at its own output and holds beyond the ends. Away from the temperature of its blocks the model interpolates between block results taken at other temperatures (`model.between`, which the sweep feeds with results at -20, 25 and 85 C at typical process), and otherwise scales the resistances by T^1.5 and the diode by its junction law. The typical column is from the model bench in the CI run of commit 777364c.
+Its parameters are block results, which `cumulus/blocks.py` simulates at the corner through the decks in `benches/model/`. They are taken at VDDC of 1.8, 2.4 and 3.0 V, which the model interpolates at its own output and holds beyond the ends. Away from the temperature of its blocks the model interpolates between block results taken at other temperatures (`model.between`, which the sweep feeds with results at -20, 25 and 85 C at typical process), and otherwise scales the resistances by T^1.5 and the diode by its junction law. The typical column is from the model bench in the CI run of commit cac9c4a (the same as in that of commit 777364c).
 
 | Block result | Taken on | Typical, VDDC 3.0 V |
 |---|---|---|
@@ -105,7 +105,7 @@ Its parameters are block results, which `cumulus/blocks.py` simulates at the cor
 | Control: one channel idle, one channel's energy a cycle, bias mirror | the extracted channel runs, bias_mirror | 67.6 uW, 11.2 pJ, 53.5 uW |
 | Terminal capacitance, and the switch's part to PGND | extracted channel, pmos_pair and wiring, at half the output | 1.29 and 0.13 pF |
 
-The model bench (`model`, a command bench in `signoff/cumulus.toml`) runs these block simulations, the model, and one steady run of the whole circuit on the extracted channel at 3.3 V and 1 kohm, and compares their PCE. In the CI run of commit 777364c, at typical:
+The model bench (`model`, a command bench in `signoff/cumulus.toml`) runs these block simulations, the model, and one steady run of the whole circuit on the extracted channel at 3.3 V and 1 kohm, and compares their PCE. In the CI run of commit cac9c4a (the same figures as in that of 777364c), at typical:
 
 | Typical, 3.3 V peak, 1 kohm | Model | Transistors (extracted channel) |
 |---|---|---|
@@ -158,7 +158,6 @@ The channel cell (`spice/channel.sp`) is drawn as one layout (see Layout above),
 | output_regulator | Output regulation is not built. With one fixed path resistance a slow die at 85 C misses VCR 0.88 while a fast die at -20 C exceeds the 3.0 V output limit, and at 3.3 V peak any load above about 1.2 kohm lifts the output over 3.0 V. |
 | crossings:spec:vcr_3v3_crossing | VCR 0.875 at slow_hot, 3.3 V, 1 kohm |
 | crossings:spec:vout_max_crossing | VOUT 3.010 V at fast_cold, 3.3 V, 1 kohm |
-| ci_cpu_budget | The whole CI run has taken 98.8 to 154.2 CPU minutes for the same simulations, depending on the machine's speed, against 150 budgeted |
 
 ## Getting started
 
@@ -199,7 +198,7 @@ PCE is the power into the load network over the power into AC_P and AC_N. VCR is
 
 Every run uses gear integration with reltol 1e-4 and chgtol 1e-12, the steady run a 0.25 ns maximum step, and the start-up run reltol 1e-3 with the default chgtol and trtol 12 at a 0.25 ns step; the design notes give the accuracy of each against tighter runs and why. `channel` runs the channel alone for four cycles: its terminal is driven through 9.1 ohm by a clipped sine fitted to the terminal of the steady bench at typical, 3.3 V and 1 kohm, VDDC is 0.897 of the amplitude through 2 ohm, the bias line comes from a diode-connected device fed 10 uA with the bias mirror's MIM capacitor, and bias-good is released after 60 ns. The on-time code comes from the corner's parameter `code` (3'b100), which `--at code=N` overrides for the code sweep. It prints the switch gate's pulse width and its closing time against the source's zero crossing, the gate's rise time, the terminal's lowest voltage while the switch is on, and the number of pulses. `model` is the command `python3 -m cumulus.bench`: the block simulations of the model (`benches/model/`, with the corner's models and the bench's cells put in front by `cumulus.blocks`), then `benches/steady.sp` at 3.3 V and 1 kohm with both channels on the extracted netlist and the steady bench's own measurement, then the model at the same point. It prints pce_model_pct, pce_transistor_pct, pce_error_pts, vcr_model and the model's and the transistors' reverse charge, opening current, closing time and control power side by side. Any ngspice error, failed measure or missing figure fails it. The block benches run one cell with its real neighbours: `delay.sp` the delay cell fed from a bias_mirror and loaded by both latches, at every code, `comparator.sp` and `rearm.sp` their cells with a terminal driven through a source impedance. On these benches the corner's vdd is VDDC.
 
-Each configuration plants its own faults in a copy of the project, and `signoff run` checks that a row or check catches each. All three were caught in the CI run of commit 777364c.
+Each configuration plants its own faults in a copy of the project, and `signoff run` checks that a row or check catches each. All three were caught in the CI run of commit cac9c4a; the comparator fault's patch was regenerated against the redrawn cg_comparator schematic with the same change.
 
 | Fault | Slip | Caught by |
 |---|---|---|
