@@ -212,6 +212,18 @@ def transistor_points(axis, legend, table, mask, x_name, y_name, color, x_scale=
         legend.mark("run stopped", linestyle="none", marker="x", markeredgewidth=1.6)
 
 
+def corner_curves(axis, legend, tables, selection, x_name, y_name, x_scale=1.0):
+    """Model line and transistor points of every corner at its own temperature."""
+    model_table, transistor_table = tables
+    for corner, (_, color, _) in CORNERS.items():
+        mask = own_temperature(model_table, corner) & where(model_table, **selection)
+        if np.any(mask):
+            model_line(axis, legend, model_table, mask, x_name, y_name, color, x_scale)
+        mask = own_temperature(transistor_table, corner) & where(transistor_table, **selection)
+        if np.any(mask):
+            transistor_points(axis, legend, transistor_table, mask, x_name, y_name, color, x_scale)
+
+
 def limit(axis, legend, value, start=None, end=None):
     if start is None:
         axis.axhline(value, **LIMIT_STYLE)
@@ -273,14 +285,8 @@ def sweep_load(model_table, transistor_table, out):
     for column, amplitude in enumerate((HIGH_V, LOW_V)):
         for row, name in enumerate(names):
             axis = axes[row, column]
-            for corner in CORNERS:
-                color = CORNERS[corner][1]
-                mask = own_temperature(model_table, corner) & where(model_table, amplitude_v=amplitude)
-                if np.any(mask):
-                    model_line(axis, legend, model_table, mask, "rload_ohm", name, color, 1e-3)
-                mask = own_temperature(transistor_table, corner) & where(transistor_table, amplitude_v=amplitude)
-                if np.any(mask):
-                    transistor_points(axis, legend, transistor_table, mask, "rload_ohm", name, color, 1e-3)
+            corner_curves(axis, legend, (model_table, transistor_table), {"amplitude_v": amplitude},
+                          "rload_ohm", name, 1e-3)
             quantity_limits(axis, legend, name, amplitude)
             load_axis(axis)
             if column == 0:
@@ -298,14 +304,8 @@ def sweep_amplitude(model_table, transistor_table, out):
     for column, rload in enumerate(AMPLITUDE_LOADS_OHM):
         for row, name in enumerate(names):
             axis = axes[row, column]
-            for corner in CORNERS:
-                color = CORNERS[corner][1]
-                mask = own_temperature(model_table, corner) & where(model_table, rload_ohm=rload)
-                if np.any(mask):
-                    model_line(axis, legend, model_table, mask, "amplitude_v", name, color)
-                mask = own_temperature(transistor_table, corner) & where(transistor_table, rload_ohm=rload)
-                if np.any(mask):
-                    transistor_points(axis, legend, transistor_table, mask, "amplitude_v", name, color)
+            corner_curves(axis, legend, (model_table, transistor_table), {"rload_ohm": rload},
+                          "amplitude_v", name)
             if name == "pce_pct":
                 limit(axis, legend, PCE_MIN_PCT)
             elif name == "vout_v":
