@@ -806,10 +806,11 @@ The whole CI run of commit cac9c4a, whose simulations are again the same
 (the channel bench now sets its code from a parameter, and the leaf
 schematics were redrawn with the same netlists), took 140.8 CPU minutes (user
 140.2, system 0.6) and 22.9 minutes on 8 cores, with the machine otherwise
-idle. The model bench's steady run took about 102 CPU s in ``make sweep`` an
-hour earlier, between the 85 and 136 s of the two runs above. The budget
-holds in that run, so ci_cpu_budget is off the pending list, but with 6% to
-spare a machine as slow as the one of commit adb2c27's run would exceed it.
+idle, and that of commit 7163966 half an hour later 125.2 CPU minutes and
+20.7 minutes. The model bench's steady run took about 102 CPU s in ``make
+sweep`` an hour earlier, between the 85 and 136 s of the two runs above. The
+budget holds in both runs, so ci_cpu_budget is off the pending list, but a
+machine as slow as the one of commit adb2c27's run would exceed it.
 
 On-time code of the channel bench
 ---------------------------------

@@ -73,7 +73,7 @@ The strap and via resistance is computed by `make straps` from the drawing at th
 
 The device stress at 3.3 V peak, from the same run on the extracted channel: the open switch's drain reaches 3.16 V and its gate-drain 3.16 V (slow_cold), the PMOS pair's source-drain 3.13 V (fast_hot), and its gate-drain the whole differential amplitude, 3.30 V, by construction. All are above the 3.0 V that the model card gives for sg13_hv. Control devices whose node follows a coil terminal see VDDC plus the terminal's undershoot, up to about 3.3 V (read off runs of the cells alone, since no bench figure prints them). The design notes give the devices.
 
-The whole `.ci/run` of commit cac9c4a on a fresh clone (CI=true, an empty HOME, `../shared` beside it) took 140.8 CPU minutes (user 140.2, system 0.6) and 22.9 minutes on 8 cores, within the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes, and printed SIGNOFF PASS for `cumulus` and `channel`, SIGNOFF OPEN for `crossings` (its two pending rows), every planted fault caught, and 126 pytest tests passed. The same simulations have taken 98.8 CPU minutes (commit 777364c) and 154.2 (commit adb2c27) on the same kind of machine, because its speed moved every run by up to 1.6 times, so the budget holds with 6% to spare and a machine as slow as that of the adb2c27 run would exceed it. The design notes ("CPU time of the drawn channel" and "CPU time with the model bench") give the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
+The whole `.ci/run` of commit cac9c4a on a fresh clone (CI=true, an empty HOME, `../shared` beside it) took 140.8 CPU minutes (user 140.2, system 0.6) and 22.9 minutes on 8 cores, within the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes, and printed SIGNOFF PASS for `cumulus` and `channel`, SIGNOFF OPEN for `crossings` (its two pending rows), every planted fault caught, and 126 pytest tests passed. The whole run of commit 7163966 (a plotting module's code changed after it) gave the same verdicts and figures in 125.2 CPU minutes (user 124.6, system 0.6) and 20.7 minutes. The same simulations have taken 98.8 CPU minutes (commit 777364c) and 154.2 (commit adb2c27) on the same kind of machine, because its speed moved every run by up to 1.6 times, so the budget holds with 6% to spare and a machine as slow as that of the adb2c27 run would exceed it. The design notes ("CPU time of the drawn channel" and "CPU time with the model bench") give the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
 
 ## Datasheet and sweeps
 
