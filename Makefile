@@ -78,6 +78,8 @@ LOADS_3V3 := 1000,1500,2000,3000,5000,10000
 LOADS_2V2 := 1000,2000,3000,5000,10000
 CODES := 0,1,2,3,4,5,6,7
 TEMPERATURES := -20,85
+LOADS_2V75 := 1000,2000,5000
+LOADS_TEMPERATURE := 1000,2000,5000
 comma := ,
 count = $(words $(subst $(comma), ,$(1)))
 
@@ -87,13 +89,14 @@ sweep: netlist layout $(PYTHON)
 	$(SIM) signoff/cumulus.toml model --corner typical --at temp=$(TEMPERATURES) --out $(SWEEP)/blocks_temperature
 	$(SIM) signoff/cumulus.toml steady --corner $(CORNERS) --at vdd=3.3 --at rload=$(LOADS_3V3) --out $(SWEEP)/steady_3v3 $(MISSES_ALLOWED)
 	$(SIM) signoff/cumulus.toml steady --corner $(CORNERS) --at vdd=2.2 --at rload=$(LOADS_2V2) --out $(SWEEP)/steady_2v2 $(MISSES_ALLOWED)
-	$(SIM) signoff/cumulus.toml steady --corner typical --at vdd=2.75 --at rload=1000,2000,5000 --out $(SWEEP)/steady_2v75 $(MISSES_ALLOWED)
-	$(SIM) signoff/cumulus.toml steady --corner typical --at temp=$(TEMPERATURES) --at vdd=2.2,3.3 --at rload=1000,2000,5000 --out $(SWEEP)/steady_temperature $(MISSES_ALLOWED)
+	$(SIM) signoff/cumulus.toml steady --corner typical --at vdd=2.75 --at rload=$(LOADS_2V75) --out $(SWEEP)/steady_2v75 $(MISSES_ALLOWED)
+	$(SIM) signoff/cumulus.toml steady --corner typical --at temp=$(TEMPERATURES) --at vdd=2.2,3.3 --at rload=$(LOADS_TEMPERATURE) --out $(SWEEP)/steady_temperature $(MISSES_ALLOWED)
 	$(SIM) signoff/crossings.toml steady --corner slow_hot,fast_cold --at vdd=3.3 --at rload=$(LOADS_3V3) --out $(SWEEP)/steady_crossings $(MISSES_ALLOWED)
 	$(SIM) signoff/channel.toml channel --corner typical,slow_cold --at code=$(CODES) --out $(SWEEP)/code $(MISSES_ALLOWED)
 	$(SIM) signoff/cumulus.toml startup --corner typical --out $(SWEEP)/startup
 	$(PYTHON) -m cumulus.points $(SWEEP)/steady_3v3 $(SWEEP)/steady_2v2 $(SWEEP)/steady_2v75 $(SWEEP)/steady_temperature $(SWEEP)/steady_crossings \
-		--expect $$(( 3*$(call count,$(LOADS_3V3)) + 3*$(call count,$(LOADS_2V2)) + 3 + 12 + 2*$(call count,$(LOADS_3V3)) )) \
+		--expect $$(( 3*$(call count,$(LOADS_3V3)) + 3*$(call count,$(LOADS_2V2)) + $(call count,$(LOADS_2V75)) \
+			+ 4*$(call count,$(LOADS_TEMPERATURE)) + 2*$(call count,$(LOADS_3V3)) )) \
 		--rerun-step 0.2 --out doc/sweeps/transistor.csv
 	$(PYTHON) -m cumulus.points $(SWEEP)/code --bench channel --expect $$(( 2*$(call count,$(CODES)) )) --out doc/sweeps/code.csv
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m cumulus.sweep --jobs $(JOBS) \
