@@ -55,7 +55,7 @@ Rdly1 dly1 code1 1k
 Rdly0 dly0 code0 1k
 Rother other_on 0 1k
 
-xdut ac vddc 0 pgnd vbn bgood bgoodb dly2 dly1 dly0 gate_on other_on channel
+xdut ac vddc 0 pgnd vbn bgood bgoodb dly2 dly1 dly0 gate_on other_on vddc channel
 
 * macro wiring outside the channel
 xwvbn vbn 0 cparasitic C=30f

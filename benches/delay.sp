@@ -29,7 +29,7 @@ xpulse set arm out outb bgoodb in inb vddc 0 sr_latch
 .nodeset v(arm)=0 v(armb)={vdd+0.3} v(in)=0 v(inb)={vdd+0.3}
 
 * out and outb reset both latches, each with 10 fF of wire
-xdly in out outb vddc_cell 0 vbn dly2 dly1 dly0 delay_cell
+xdly in out outb vddc_cell 0 vbn dly2 dly1 dly0 vddc_cell delay_cell
 xwout out 0 cparasitic C=10f
 xwoutb outb 0 cparasitic C=10f
 
@@ -63,10 +63,14 @@ while code < 8
 
   * on-time of the second pulse
   * A measure that finds no event keeps its -1, which is counted as a failure.
+  * out is taken from the set onwards: at code 1 and typical it pulses once at
+  * about 5 ns, before the first set.
   let t_in = -1
   let t_out = -1
   meas tran t_in when v(in)=$&half rise=2
-  meas tran t_out when v(out)=$&half rise=2
+  if t_in > 0
+    meas tran t_out when v(out)=$&half rise=1 td=$&t_in
+  end
   if t_in < 0 or t_out < 0
     echo "no on-time found at code $&code"
     let failed = failed + 1

@@ -98,7 +98,7 @@ NMOS_ORDER = [
      "dly.MN5", "dly.MN4", "dly.MN3"],
     "arm", ["tie:gnd", "*sense", "tie:gnd"]]
 FINGERS = {"cmp.MP2": 2}    # twice cmp.MP1, drawn as two of its units
-PORTS = ["vbn", "bgood", "bgoodb", "dly2", "dly1", "dly0", "gate_on", "other_on"]
+PORTS = ["vbn", "bgood", "bgoodb", "dly2", "dly1", "dly0", "gate_on", "other_on", "vlim"]
 
 
 class Channel:

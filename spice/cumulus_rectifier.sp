@@ -4,8 +4,9 @@
 .subckt cumulus_rectifier ac_p ac_n vout vddc gnd pgnd_p pgnd_n ibias dly2 dly1 dly0
 xpair ac_p ac_n vout pmos_pair
 xbias ibias vbn bgood bgoodb vddc gnd bias_mirror
-xchp ac_p vddc gnd pgnd_p vbn bgood bgoodb dly2 dly1 dly0 on_p on_n channel
-xchn ac_n vddc gnd pgnd_n vbn bgood bgoodb dly2 dly1 dly0 on_n on_p channel
+* vlim held at vddc, so the on-time is not limited
+xchp ac_p vddc gnd pgnd_p vbn bgood bgoodb dly2 dly1 dly0 on_p on_n vddc channel
+xchn ac_n vddc gnd pgnd_n vbn bgood bgoodb dly2 dly1 dly0 on_n on_p vddc channel
 
 * estimated wire loads: bias lines and the interlock pair run the width of the macro
 xwvbn vbn gnd cparasitic C=30f

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {The ramp is precharged to vddc while in is low and discharged by a 30 uA VBN mirror once in rises.} -190 -500 0 0 0.25 0.25 {}
+T {The ramp is precharged to vlim while in is low and discharged by a 30 uA VBN mirror once in rises.} -190 -560 0 0 0.25 0.25 {}
+T {vlim rests at vddc; each volt below it takes about 4.7 ns off the on-time, down to 2.5 ns at 0.87 to 1.0 V below.} -190 -530 0 0 0.25 0.25 {}
+T {Some 0.06 to 0.1 V further the precharge reaches MP5's trip level and the pulse collapses to the gates' delay.} -190 -500 0 0 0.25 0.25 {}
 T {MP5 trips once the ramp is 1.2 to 1.4 V below vddc, so the on-time does not follow vddc. The ramp capacitors} -190 -470 0 0 0.25 0.25 {}
 T {are thick-oxide NMOS gates in inversion: their Cox rises on a fast die as the trip level falls.} -190 -440 0 0 0.25 0.25 {}
 T {ramp} -60 -380 0 0 0.3 0.3 {}
@@ -21,9 +23,10 @@ C {ipin.sym} -170 -40 0 0 {name=p4 lab=vbn}
 C {ipin.sym} -170 350 0 0 {name=p5 lab=dly2}
 C {ipin.sym} -170 580 0 0 {name=p6 lab=dly1}
 C {ipin.sym} -170 810 0 0 {name=p7 lab=dly0}
+C {ipin.sym} -170 -290 0 0 {name=p9 lab=vlim}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MP1 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {precharge, ramp back} 30 -222 0 0 0.2 0.2 {}
-T {to vddc in 2 ns} 30 -204 0 0 0.2 0.2 {}
+T {to vlim in 2 ns} 30 -204 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=MN1 l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {3x mirror, 30 uA discharge} 30 -2 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=MN2 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -74,8 +77,9 @@ T {latch resets} 970 -204 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 -40 0 0 {name=MN9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -170 -320 960 -320 {lab=vddc}
 N -170 150 960 150 {lab=gnd}
-N 20 -290 20 -320 {lab=vddc}
-N 20 -260 20 -290 {}
+N -170 -290 20 -290 {lab=vlim}
+N 20 -260 50 -260 {lab=vddc}
+N 50 -260 50 -320 {lab=vddc}
 N 20 -230 20 -70 {lab=ramp}
 N 20 -10 20 50 {lab=tail}
 N 20 -40 26 -40 {lab=gnd}

@@ -20,7 +20,7 @@ Vac ac 0 pwl(0 0 5n {high} 20n {high} {20n + ramp} {low} {25n + ramp} {low} {25n
 * channel held reset, switch off
 xpair ac ac_n vout pmos_pair
 Vspgnd 0 pgnd 0
-xchannel ac vout 0 pgnd 0 0 vout vout 0 0 gate_on 0 channel
+xchannel ac vout 0 pgnd 0 0 vout vout 0 0 gate_on 0 vout channel
 xwac ac 0 cparasitic C=50f
 
 .control
