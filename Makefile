@@ -1,6 +1,6 @@
 # cumulus-rectifier build
 
-CELLS := pmos_pair nmos_switch cg_comparator rearm_sense delay_cell sr_latch gate_driver interlock bias_mirror
+CELLS := pmos_pair nmos_switch cg_comparator rearm_sense delay_cell sr_latch gate_driver interlock bias_mirror bandgap vout_limiter
 NETLIST_DIR := build/xschem
 LAYOUT := build/layout/channel.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -12,7 +12,7 @@ CONFIGS := signoff/cumulus.toml $(filter-out signoff/cumulus.toml %.limits.toml,
 # post-processing scripts of the benches call python3 from the environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist layout picture straps venv pytest signoff test rectify model review sweep plots schematics clean
+.PHONY: all netlist layout picture straps venv pytest signoff test rectify model review bandgap-noise sweep plots schematics clean
 
 all: netlist layout
 
@@ -64,6 +64,10 @@ model: netlist layout $(PYTHON)
 # start-up cases of the design review, outside CI
 review: netlist $(PYTHON)
 	signoff sim benches/review/review.toml latched dip --out build/signoff/review
+
+# the bandgap's output noise and its poly resistors' share, at typical
+bandgap-noise: netlist $(PYTHON)
+	signoff sim signoff/cumulus.toml bandgap_noise --corner typical --out build/bandgap_noise
 
 # Characterisation outside CI: the model over the whole grid and transistor
 # points on the extracted channel, into committed CSV files in doc/sweeps/.

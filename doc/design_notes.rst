@@ -870,3 +870,111 @@ the on-time and the resistances. Its PCE there reads 1.2 to 2.3 points above
 the transistors' at 10 kohm, against within 0.4 points at 1 kohm. A block
 point at 3.3 V would close the gap, but 3.3 V is outside the output range
 that the model is for, so it was not added.
+
+Delay cell's vlim: the floor at the switch gate
+-----------------------------------------------
+
+The delay cell's ramp is now precharged to vlim instead of VDDC (MP1's source
+on vlim, its body still on VDDC), so a limiter can shorten the on-time at a
+fixed ramp current. Moving the trip level instead could only lengthen the
+pulse, since MP5's source cannot rise above VDDC. On the delay bench
+(``delay_vlim``, VDDC 3.0 V, 3'b100) the on-time falls by 4.5 to 4.8 ns per
+volt of VDDC - vlim, within 0.5 to 0.6% of a straight line, down to 2.5 ns at
+a drop of 0.87 V (fast_hot) to 1.00 V (slow_cold). About 0.06 to 0.1 V further
+the precharge reaches MP5's trip level and the pulse collapses to the gates'
+own delay, about 0.3 ns in the cell. At vlim = VDDC the code table is the same
+as before to the printed digit at all five corners, and the drawn channel's
+rows are unchanged (9.466 ns at typical against 9.464).
+
+The drawn channel's wiring adds about 2.3 ns to the pulse, so the 2.5 ns floor
+of the cell is about 4.8 ns at the switch gate, and the shortest pulse that
+still follows vlim linearly is about 4 ns there. Whole-circuit steady runs on
+the extracted channel with vlim held at a fixed drop (typical, 3.3 V peak,
+outside CI) show what that means for a light load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDDC - vlim (V)
+     - 0
+     - 0.6
+     - 0.85
+     - 0.92
+     - 0.96
+     - 1.0
+     - 1.2
+   * - VOUT at 10 kohm (V)
+     - 3.175
+     - 3.196
+     - 3.179
+     - 3.169
+     - 3.165
+     - 3.122
+     - 2.56
+   * - VOUT at 5 kohm (V)
+     - 3.150
+     - 3.155
+     - 3.128
+     - 3.112
+     - 3.098
+     - 3.021
+     - 2.56
+
+The output holds near 3.1 to 3.2 V over the whole linear range and reaches
+the set point only in the collapse between 1.0 and 1.2 V of drop, where the
+on-time at the gate falls from about 4 to 1.5 ns. The model's 2.7 ns at
+10 kohm and 3.5 ns at 5 kohm are gate pulses, below the linear range. So at
+5 to 10 kohm the limiter must work in that steep part, with a gain on vlim
+several times the 0.47 V/V of the onset at 1 kohm. The limiter clamps vlim
+1.10 to 1.18 V below VDDC, past the collapse, so its floor is the collapsed
+pulse. Open: the loop must hold its margin over that spread, or the fixed
+part of the pulse must shrink.
+
+Limiter divider and the real reference
+--------------------------------------
+
+The limiter's first cut was sized against an ideal 1.2 V reference. The
+bandgap gives 1.1877 V, which would have put the set point at 2.924 V and the
+overvoltage trip at 2.969 V, only 45 mV apart. The divider's lower segments
+were retuned (set-point tap 0.4019, overvoltage tap 0.3959 of VOUT) and the
+limiter bench now drives 1.1877 V: 2.9535 V and 3.0004 V at typical.
+
+Limiter's pass device off while disabled
+----------------------------------------
+
+The limiter's bias is taken from vref through a resistor. In a whole-circuit
+run whose reference started far from its value, vref rose to 2.8 V, the
+bias current rose with it, and the current source on the pass device's gate
+pulled that gate up. The pass device turned off although refgood was low,
+vlim sagged to 0.3 V under the delay cells' precharge, and the on-time
+collapsed. An NMOS (MRG) now holds the pass device's gate at ground while the
+limiter is disabled, whatever the bias.
+
+The reference in a whole-circuit start
+--------------------------------------
+
+The steady bench starts with uic from the tank's zero crossing. The first
+whole-circuit runs with the bandgap and limiter in place stopped at the first
+time step. Two causes were found. Each MIM capacitor's plate sits behind a
+55 mohm series resistor, and the model's inner node starts at 0 V under uic,
+so an initial value on the capacitor's terminal puts volts across 55 mohm.
+And the transistors' and resistors' inner nodes (PSP and the poly resistors'
+compact models) also start at 0 V, so an initial value on a small node is
+pulled back within the first step. With initial values only on the
+capacitors' nodes and their inner plates the run started, but the bandgap
+then recovered from its scrambled state for over 1.5 us (vref 2.86 V at
+20 ns, 0.52 V at 1 us), and its refgood rose at 1 us while vref was 56% low.
+The limiter, enabled, saw a set point of 1.3 V and drove vlim to its floor.
+
+A start from an operating point instead (no uic, the coil current of the
+start set through a source that steps away after 1 ps) started typical at
+3.3 V and 1 kohm cleanly: the three corrections read 3.277, 3.292 and
+3.300 V, as with uic. Its output, 2.962 V open loop, lies 9 mV above the
+set point, so the limiter already acts there and vlim fell by 30 mV over the
+run, far slower than the bench's 23 cycles. At fast_cold the operating point did not converge and
+ngspice fell back to a transient operating point, which left the output at
+0.11 V. So the limiter is not yet wired into ``cumulus_rectifier``: the
+channels' vlim is tied to VDDC, and every whole-circuit row still runs the
+open-loop rectifier. What must come first: a refgood that compares vref
+itself with a level of its own, and a start for the whole-circuit benches
+that brings the reference and the integrator up at their operating values.
