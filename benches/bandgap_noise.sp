@@ -4,7 +4,7 @@
 * also balances with no current, and .noise would linearise that state.
 Vvddc vddc 0 dc 3.0 ac 1
 xbandgap vddc 0 vref refgood bandgap
-.nodeset v(vref)=1.19 v(xbandgap.pg)=2.15 v(xbandgap.kick)=0
+.nodeset v(vref)=1.19 v(xbandgap.pg)=2.0 v(xbandgap.kick)=0 v(xbandgap.vc)=1.19 v(xbandgap.pgc)=2.07 v(xbandgap.kc)=0
 
 .control
 set num_threads=1
@@ -30,7 +30,7 @@ let resistors = power[length(power)-1]
 let power = integ(onoise_n.xbandgap.xr2.nr1^2)
 let r2_uv = sqrt(power[length(power)-1])*1e6
 let resistors = resistors + power[length(power)-1]
-let power = integ(onoise_n.xbandgap.xrta.nr1^2 + onoise_n.xbandgap.xrtb.nr1^2 + onoise_n.xbandgap.xrtc.nr1^2)
+let power = integ(onoise_n.xbandgap.xrt.nr1^2 + onoise_n.xbandgap.xrla.nr1^2 + onoise_n.xbandgap.xrlb.nr1^2)
 let tail_uv = sqrt(power[length(power)-1])*1e6
 let resistors = resistors + power[length(power)-1]
 let resistor_uv = sqrt(resistors)*1e6

@@ -57,6 +57,20 @@ each switch gate at its source until then.
    (``make sweep``). The step near 3.6 us is the control taking over from
    passive rectification.
 
+Output regulation
+~~~~~~~~~~~~~~~~~
+
+The macro does not regulate its output yet. Every figure in this datasheet is
+that of the open-loop rectifier, whose output rises above 3.0 V at 3.3 V peak
+for loads lighter than about 1.2 kohm (`Operating conditions`_). The blocks of
+the regulation are designed and checked on their own benches: a bandgap
+reference, a limiter that compares the divided output with it and shortens
+both on-times through a shared line, vlim, and the delay cell's vlim input,
+which precharges the ramp to vlim instead of VDDC. In the macro both channels'
+vlim is still tied to VDDC, so the on-time is set by the code alone. Their figures are
+in the README (Output regulation), and the regulation's ports (REG_EN) and
+curves will be added here once the limiter is wired in.
+
 Ports
 -----
 

@@ -978,3 +978,66 @@ channels' vlim is tied to VDDC, and every whole-circuit row still runs the
 open-loop rectifier. What must come first: a refgood that compares vref
 itself with a level of its own, and a start for the whole-circuit benches
 that brings the reference and the integrator up at their operating values.
+
+Limiter's follower rang
+-----------------------
+
+The first loop bench broke the loop at vlim with the usual 1 kH and 1 F and
+showed at slow_cold a second gain peak near 316 kHz, about 30 times above
+the first crossover. Started from its operating point with the averaged
+rectifier as its load, the first-cut limiter oscillated at about 1 MHz at
+typical and slow_cold, with the follower's nodes swinging 0.7 to 2.6 V and
+vlim 0.25 V within 2 us. The follower's own loop (the PMOS follower on vlim,
+the level shift and the pass device) had two low poles, at its output node
+and at vlim with the 20 pF reservoir, and the reservoir's series resistor put
+its zero near 120 MHz, far too high. A series RC of about 0.75 Mohm and 0.38 pF from
+the follower's node to VDDC now damps it, and a 10 mV step at slow_cold
+overshoots once without ringing.
+
+Two more faults of that bench were found on the way. Broken at vlim, the loop
+read about 0 dB up into the megahertz range, because vlim tracks VDDC, which
+is VOUT, through its reservoir, so the break measured that inner path. And
+the 1 kH, 1 F break read 48 dB at 5.6 MHz, which is numerical. The bench now
+breaks the loop by a series source at the limiter's sense input, which draws
+microamps from an 80 ohm source, and kicks the closed loop by 1 mV after each
+AC analysis to show it settles, since an AC analysis cannot show an unstable
+local loop.
+
+The overvoltage comparator's trip spread 17.6 mV (sigma at VOUT, 30 samples at
+typical on the limiter's own bench) with a 3 x 2 um pair and 1 x 1 um mirror,
+too close to the 45 mV between the set point and the trip. A 12 x 4 um pair,
+2 x 2 um mirror and a tail three times larger (without which the response grew
+to 134 to 162 ns) brought it to 6.9 mV.
+
+Bandgap: mismatch and refgood
+-----------------------------
+
+The first bandgap (a 1:24 substrate-PNP core at 0.8 uA a branch, its
+amplifier's NMOS pair at the emitter level) met every corner row, but 16
+mismatch samples at typical spread vref by 0.67% (sigma), -1.3% to +1.2%,
+against about 0.3% that the set point's budget leaves it. Its refgood only
+checked VDDC's headroom and that the core ran, which let it rise during a
+recovery with vref 56% low (above). The core now runs 1.6 uA a branch with
+12 x 12 um mirrors, 1 um wide resistors and an 80 x 3 um amplifier pair with
+degenerated loads, and refgood compares vref with a second, small core of its
+own: two comparators hold it low unless vref lies within about 1.5% of that
+level, with hysteresis. With vref pulled through a resistor at VDDC 3.0 V,
+refgood is high 0.7 to 0.9% off and low 2.5 to 3% off at every corner
+(refgood_window).
+
+Sigma over 64 samples at typical is now 0.35% (-0.78% to +0.97%; 0.27% over
+the 16 samples of the project's seeds, which is luck of the draw), still
+above 0.3%. The amplifier's pair dominates (3.6 mV of the vref spread), then
+the mirrors (1.8 mV) and the load (1.6 mV). Every larger pair tried (100 x 4,
+120 x 4, 100 x 6 um) put its gate capacitance behind R1 and slowed the loop
+until vref_startup failed, and compensation capacitors, other kicks, larger
+emitter ratios and heavier degeneration either broke the ramp or gained
+nothing. Open: this is finding 37's reference share. The margins are thin
+too: the ramp error at fast_cold is 0.93% against 1%, and the supply current
+at typical 9.4 uA against 10 uA, up from 4.4 uA.
+
+The bandgap's output noise at typical and VDDC 3.0 V (``make bandgap-noise``,
+schematic, 10 Hz to 10 MHz) is 653 uV rms, 587 nV/rtHz at 1 kHz. The poly
+resistors make 354 uV of it, 29% of the noise power: R1 306 uV and R2
+158 uV, from their own spectra. The first bandgap gave 1,176 uV, 518 uV from
+its resistors.

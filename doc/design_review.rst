@@ -7,8 +7,9 @@ at the worst corner, simulation cost) and reported only faults that could be
 shown with a failing case. The table keeps each case, what was changed, and the
 run or test that now covers it. The first cut of the circuit was reviewed in
 turn, and the plan's revision after it once more, and their findings follow in
-two more tables, then the drawn channel's, and the review of the drawn
-channel's results in a last one. Statuses are as of
+two more tables, then the drawn channel's, the review of the drawn
+channel's results, and the reviews of the regulation plan and of the model and
+datasheet in the last two. Statuses are as of
 the whole CI run named in the README, with both channels on the extracted
 netlist of the drawn channel, unless a row names another run.
 
@@ -447,3 +448,165 @@ the datasheet will need from them.
        keeps the first stop beside the rerun's figures. Closed for the
        sweeps; the CI benches keep their step, since none of their runs has
        stopped.
+
+Review of the regulation plan
+-----------------------------
+
+The plan for the step after the specification (an on-time limiter against a
+bandgap reference, a shunt clamp and a wider power path) went to one reviewer
+as a draft (findings 34 to 38) and, revised with the model's figures, to one
+more (findings 39 to 43). Statuses are from the regulation's first blocks: the
+bandgap, the limiter and the delay cell's vlim input are built and judged on
+their own benches, and the limiter is not yet wired into the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - 34
+     - A path 27% wider at the same on-time moves the current zero earlier
+       and speeds the reversed current, where the switch already opens late
+       at 2.2 V, 2 kohm, slow_cold: reverse charge about 4.9%, up to 7 to 9%
+       with the heavier gate.
+     - binding reverse row at slow_cold, 2.2 V
+     - Size the path and the on-time together, scale the driver with the
+       gate, and keep reverse charge at 2.2 V, slow_cold as an acceptance
+       figure of the resize.
+     - reverse_2v2 at every corner. Open: the resize is the step after the
+       limiter.
+   * - 35
+     - A proportional limiter reaches a loop gain below 1 at the output pole
+       (the rectifier's output resistance is only 73 to 85 ohm), and leaves
+       VOUT near 3.08 V at 5 kohm.
+     - vout_light, fast_cold at 1 kohm
+     - Integral action with a zero, the ripple filter at 1 to 2 MHz, and
+       anti-windup while VOUT is below the set point.
+     - Built in vout_limiter: a transconductor into 1.5 Mohm and 2 pF (zero
+       near 53 kHz), the sensed output filtered at about 1.6 MHz, the
+       integrator held at its no-limit end below the set point and while
+       refgood or REG_EN is low (limiter_rest, limiter_windup_*). The loop
+       bench takes the delay cell's gain from its own transients, 4.5 to
+       4.8 ns/V at the onset and 30 to 34 ns/V in the collapse at the deepest
+       point, and gives at least 50 degrees of margin at both points at every
+       corner (loop_margin, loop_margin_deep), with a quiet closed loop after
+       a kick (loop_quiet). The deepest point is a secant over the collapse,
+       which the limiter's 18 mV of precharge ripple sweeps, so a real loop
+       there may dither between long and collapsed pulses; no whole-circuit
+       run at 10 kohm has been made with the limiter.
+   * - 36
+     - A load step at fixed EMF lets the tank amplitude rise to about 4.6 V,
+       where no on-time can hold 3.0 V.
+     - output and device voltage at fixed coupling
+     - The step bench holds the amplitude; a shunt clamp takes the fixed
+       coupling case.
+     - Open: vout_clamp on the pending list.
+   * - 37
+     - The set-point budget did not close, and a 1:8 core multiplies its
+       pair's offset by about 8.5.
+     - VCR at 3.3 V where the limiter acts, vout_max on the mirror-image die
+     - A set point of about 2.955 V within 1.2% for corners and mismatch
+       together, the reference's corner share 0.6%, a row over the mismatch
+       samples.
+     - vref_spread: within 0.16% of typical at all five corners. The
+       limiter's own set point with an ideal reference within the
+       limiter_setpoint row at every corner. Open: the reference's mismatch,
+       0.35% (sigma over 64 samples, from 0.67% in its first cut) against
+       about 0.3%, and regulated_mismatch, which needs the limiter in the
+       macro (design notes, "Bandgap: mismatch and refgood").
+   * - 38
+     - The new rows would cost 30 to 33 CPU minutes and overrun the budget.
+     - CI over its CPU budget
+     - Light load at typical and fast_cold only, one step run at typical, the
+       rest as make targets; each new bench timed.
+     - The block benches added here cost seconds a corner (README, CPU).
+       Open for the whole-circuit rows, not yet built.
+   * - 39
+     - The steady bench cannot settle a regulated output: it starts the
+       reference and the integrator at 0 V, the closed loop settles in 0.8 to
+       1.6 us, and a regulated rectifier is a constant-power load.
+     - every steady row at 3.3 V once the limiter acts
+     - Start the reference and the integrator at their operating values,
+       correct the EMF for a constant-power load, take the closed loop's
+       time constant in the settle check.
+     - Open, and worse than found: under uic the bandgap's start from its
+       transistors' inner nodes lasted over 1.5 us, and an operating-point
+       start failed at fast_cold (design notes, "The reference in a
+       whole-circuit start"). The limiter is not wired in until this holds.
+   * - 40
+     - A limit current added to the ramp gives an on-time gain that varies
+       some 180 times over load.
+     - loop_margin, regulation_step, clamp_step
+     - Move the ramp's precharge level at a fixed ramp current, clamp vlim
+       for the floor, and force the floor within a cycle by an overvoltage
+       comparator.
+     - Built: the delay cell's precharge follows vlim, 4.5 to 4.8 ns/V within
+       0.6% of a line down to 2.5 ns in the cell (delay_vlim_linearity); the
+       overvoltage comparator trips at 3.000 V and forces the floor in 46 to
+       70 ns (limiter_overvoltage_response). Open: at the switch gate the
+       linear range ends near 4 ns and the 5 to 10 kohm loads regulate in
+       the collapse below it (design notes).
+   * - 41
+     - vout_v scales the settled VCR by the row's amplitude, which is wrong
+       for a regulated output.
+     - vout_max and vcr_3v3 on dice the budget calls good
+     - Land regulated records within 0.2% of the amplitude, or report the
+       settled output as measured where the limiter acts.
+     - Open, with the limiter in the macro.
+   * - 42
+     - A 5% reverse-charge limit at light load cannot hold once the output
+       is regulated.
+     - vout_light at typical and fast_cold
+     - The light-load rows judge the output and the pulses only.
+     - Taken into the planned rows (regulation_rows on the pending list).
+   * - 43
+     - The new rows and the new blocks' transistors would take a whole run
+       to about 100 steady runs.
+     - CI past 120 minutes on a slow 2-core machine
+     - loop_margin as an AC analysis, the 10 kohm figure from the step run,
+       the rest as make targets, a whole-circuit run timed before landing.
+     - loop_margin is an AC analysis of the limiter and delay cell with the
+       averaged rectifier, seconds a corner. Open for the whole-circuit rows.
+
+Review of the model and datasheet
+---------------------------------
+
+The landed model, its bench and the datasheet (commit 7350399) were read as at
+a design review, with runs of the model bench at all five corners and
+transistor points off the sweep grid. The model's PCE holds within 0.44 points
+at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - 44
+     - The model closes 0.2 to 0.35 ns and opens about 0.35 ns later than the
+       transistors, and its reverse charge is 2 to 4 times lower.
+     - wrong on-time gain and timing targets for the next steps
+     - Closing and opening within 0.15 ns and open_current_pct within 5
+       points at the model bench's point, or the cause explained.
+     - Open, for the model's work after the clamp.
+   * - 45
+     - The CPU budget counted in minutes cannot be checked across machines
+       whose speed differs up to three times.
+     - CI over its time on a slow machine
+     - Count a whole run in steady runs at typical, 3.3 V, 1 kohm on the same
+       machine, at most 85.
+     - Adopted: the README records both figures of the last whole run.
+   * - 46
+     - The datasheet's reverse-charge agreement in points hides a model
+       figure half the transistors' or less.
+     - a user trusts a curve low by 2 to 4 times
+     - State the agreement as a ratio as well, with the transistor points
+       beside the model line.
+     - Open, for the datasheet's work after the clamp.

@@ -75,6 +75,35 @@ The device stress at 3.3 V peak, from the same run on the extracted channel: the
 
 The whole `.ci/run` of commit cac9c4a on a fresh clone (CI=true, an empty HOME, `../shared` beside it) took 140.8 CPU minutes (user 140.2, system 0.6) and 22.9 minutes on 8 cores, within the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes, and printed SIGNOFF PASS for `cumulus` and `channel`, SIGNOFF OPEN for `crossings` (its two pending rows), every planted fault caught, and 126 pytest tests passed. The whole run of commit 7163966 (a plotting module's code changed after it) gave the same verdicts and figures in 125.2 CPU minutes (user 124.6, system 0.6) and 20.7 minutes. The same simulations have taken 98.8 CPU minutes (commit 777364c) and 154.2 (commit adb2c27) on the same kind of machine, because its speed moved every run by up to 1.6 times, so the budget holds with 6% to spare and a machine as slow as that of the adb2c27 run would exceed it. The design notes ("CPU time of the drawn channel" and "CPU time with the model bench") give the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
 
+## Output regulation
+
+The output is not regulated yet, but the blocks that will regulate it are built and judged on their own benches (architecture, Output regulation). The limiter shortens both channels' on-time once VOUT reaches its set point. It compares a divided VOUT (poly, filtered near 1.6 MHz) with a bandgap reference in a transconductor that charges an integrating capacitor with a zero, and its output, vlim, is the precharge level of both delay cells' ramps: at VDDC the on-time is the code's, and each volt below takes about 4.7 ns off it. Integral action leaves no static error at the output resistance of 73 to 85 ohm that the rectifier has at a held amplitude. While VOUT is below the set point, and while refgood or REG_EN is low, the integrator rests at its no-limit end and vlim stays within 10 mV of VDDC. A fast comparator at 3.0 V forces the shortest on-time within a cycle. Figures are from `signoff sim` of the CI configurations on the schematics (outside CI, on the tree of the final commit), at typical, slow_cold and fast_hot, and at the crossings slow_hot and fast_cold:
+
+| Figure | Row's limit | typical | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| vref, VDDC 3.0 V | | 1.1880 V | 1.1862 V | 1.1869 V | 1.1862 V | 1.1862 V |
+| vref against typical (vref_spread) | within 0.6% | 0.00% | -0.16% | -0.10% | -0.15% | -0.15% |
+| vref at the end of a 2 us ramp to 1.7 V (vref_startup) | within 1% | 0.54% | 0.02% | 0.21% | | |
+| vref 1 us after a 0.3 V step (vref_startup_step) | within 0.1% | 0.006% | 0.059% | 0.002% | | |
+| refgood rises in the ramp, and is wrong with vref pulled 1% or 3% off | 1, and 0 errors | 1, 0 | 1, 0 | 1, 0 | | |
+| Bandgap supply current, VDDC 3.0 V | at most 10 uA at typical | 9.4 uA | 7.1 uA | 13.1 uA | | |
+| Limiter set point, ideal 1.1877 V reference | 2.937 to 2.973 V | 2.9556 V | 2.9564 V | 2.9549 V | 2.9546 V | 2.9562 V |
+| Overvoltage trip | 2.985 to 3.015 V | 2.9995 V | 2.9999 V | 2.9989 V | 2.9990 V | 2.9998 V |
+| Overvoltage to vlim 90% of the way to its floor | at most 74 ns | 54.6 ns | 64.7 ns | 46.1 ns | 56.5 ns | 52.0 ns |
+| vlim below VDDC at rest | at most 10 mV | 4.4 mV | 4.8 mV | 4.3 mV | 5.2 mV | 3.8 mV |
+| vlim below VDDC over the set point with refgood or REG_EN low | at most 1 mV | 0.03 mV | 0.03 mV | 0.04 mV | 0.07 mV | 0.02 mV |
+| vlim's floor below VDDC | | 1.19 V | 1.21 V | 1.16 V | 1.16 V | 1.21 V |
+| Limiter supply current at rest | at most 7 uA at typical | 6.5 uA | 4.2 uA | 10.9 uA | 9.6 uA | 4.9 uA |
+| Loop's phase margin at the onset, 1 kohm (crossover) | at least 45 deg | 90 deg (12.5 kHz) | 91 deg (8.7 kHz) | 89 deg (19.1 kHz) | 89 deg (15.6 kHz) | 91 deg (10.9 kHz) |
+| Loop's phase margin at the deepest point, 10 kohm (crossover) | at least 45 deg | 62 deg (352 kHz) | 72 deg (334 kHz) | 49 deg (387 kHz) | 56 deg (362 kHz) | 62 deg (383 kHz) |
+| Delay cell's on-time against vlim, 3'b100, VDDC 3.0 V | | 4.65 ns/V | 4.57 ns/V | 4.77 ns/V | | |
+| Its departure from a line down to 2.5 ns (delay_vlim_linearity) | at most 2% | 0.54% | 0.60% | 0.50% | | |
+| Drop below VDDC where it reaches 2.5 ns | | 0.94 V | 1.00 V | 0.87 V | | |
+
+The loop stays within 0.04 mV of its operating point after a 1 mV kick at both points at every corner (loop_quiet). The bandgap's output noise is 653 uV rms from 10 Hz to 10 MHz at typical, 29% of its power from the poly resistors (`make bandgap-noise`, design notes). At vlim = VDDC the channel bench's gate pulse at codes 3'b011, 3'b100 and 3'b101 is within 2 ps of `doc/sweeps/code.csv` at typical and slow_cold, so the code table is unchanged at rest.
+
+The bandgap is a 1:24 substrate-PNP core self-biased through an amplifier, with a start-up branch, and its refgood compares vref with a second small core of its own. The bandgap's and limiter's schematics are generated as columns of devices joined mostly by net labels, not yet drawn as wired circuits like the other leaf cells. Its mismatch is 0.35% (sigma over 64 samples at typical), above the 0.3% that the set point's budget leaves it. The delay cell's law is linear only down to about 4 ns at the switch gate of the drawn channel, so at 5 to 10 kohm the limiter will regulate in the collapse below it, where the loop bench's deepest point is a secant over a steep step. The limiter is not wired into the macro: the whole-circuit steady bench cannot yet start the reference from its uic start, and a regulated output settles with the loop, over microseconds (design notes, "The reference in a whole-circuit start"). Until it is, `cumulus_rectifier` ties both channels' vlim to VDDC and has no REG_EN pin, and every whole-circuit figure above is the open-loop rectifier's.
+
 ## Datasheet and sweeps
 
 The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives the macro's operation, ports, operating conditions and sign-off figures at every corner, the device stress, the layout and each leaf cell's schematic, with curves of PCE, VCR, output and reverse charge against amplitude, load and temperature. Its load range comes from `make sweep`, which runs outside CI:
@@ -148,6 +177,7 @@ The channel cell (`spice/channel.sp`) is drawn as one layout (see Layout above),
 | dly2, dly1, dly0 | input | On-time code |
 | gate_on | output | High while this channel's pulse latch is set or its switch gate is above an NMOS threshold |
 | other_on | input | The other channel's gate_on, which keeps this channel's pulse latch from setting while high |
+| vlim | input | Precharge level of the delay cell's ramp: VDDC gives the code's on-time, each volt below it about 4.7 ns less; tied to VDDC in the macro until the limiter drives it |
 
 ## Pending
 
@@ -155,7 +185,9 @@ The channel cell (`spice/channel.sp`) is drawn as one layout (see Layout above),
 
 | Key | Why |
 |---|---|
-| output_regulator | Output regulation is not built. With one fixed path resistance a slow die at 85 C misses VCR 0.88 while a fast die at -20 C exceeds the 3.0 V output limit, and at 3.3 V peak any load above about 1.2 kohm lifts the output over 3.0 V. |
+| output_regulator | The reference, the limiter and the delay cell's vlim input are built and judged on their own benches, but the limiter is not wired into the macro: the whole-circuit benches cannot yet start the reference, and a regulated output settles far slower than a steady run lasts (Output regulation above). |
+| vout_clamp | The shunt clamp for fixed coupling is not built. |
+| regulation_rows | The whole-circuit rows of the regulation (vout_light, regulated_mismatch, regulation_step, make startup-light) wait for the limiter in the macro. |
 | crossings:spec:vcr_3v3_crossing | VCR 0.875 at slow_hot, 3.3 V, 1 kohm |
 | crossings:spec:vout_max_crossing | VOUT 3.010 V at fast_cold, 3.3 V, 1 kohm |
 
@@ -170,7 +202,7 @@ make rectify    # netlists, then the steady bench at typical: prints PCE, VCR an
 make test       # what CI runs: netlists, pytest, and signoff run on each configuration in signoff/
 ```
 
-`make` creates the Python environment (numpy, scipy, matplotlib, pillow, pytest) in `build/venv` on first use, and `.ci/run` checks the tools and then calls `make test`. `make layout` draws the channel into `build/layout/channel.gds`, `make picture` redraws `doc/channel_layout.png` from it, and `make straps` prints the switch path's strap and via resistance. `make model` runs the model bench at typical. `make review` runs the review's start-up cases outside CI (`benches/review/`), on the schematic channel. `make sweep` runs the characterisation above (set `JOBS`, default 2, to the cores to use), `make plots` redraws the datasheet's curves from its results, and `make schematics` redraws the schematic pictures, which needs rsvg-convert and pngquant (Debian's librsvg2-bin and pngquant).
+`make` creates the Python environment (numpy, scipy, matplotlib, pillow, pytest) in `build/venv` on first use, and `.ci/run` checks the tools and then calls `make test`. `make layout` draws the channel into `build/layout/channel.gds`, `make picture` redraws `doc/channel_layout.png` from it, and `make straps` prints the switch path's strap and via resistance. `make model` runs the model bench at typical, and `make bandgap-noise` the bandgap's noise analysis. `make review` runs the review's start-up cases outside CI (`benches/review/`), on the schematic channel. `make sweep` runs the characterisation above (set `JOBS`, default 2, to the cores to use), `make plots` redraws the datasheet's curves from its results, and `make schematics` redraws the schematic pictures, which needs rsvg-convert and pngquant (Debian's librsvg2-bin and pngquant).
 
 ## Layout of the repository
 
@@ -179,7 +211,7 @@ make test       # what CI runs: netlists, pytest, and signoff run on each config
 | `xschem/` | leaf cells, one block a schematic |
 | `spice/` | hand-written levels above them: `channel.sp`, `cumulus_rectifier.sp` |
 | `layout/` | `channel.py`, which draws the channel with the kit's PCells; `picture.py`; `straps.py`, the switch path's resistance |
-| `benches/` | ngspice decks: `steady.sp`, `startup.sp`, the channel's own `channel.sp`, the block benches `delay.sp`, `comparator.sp`, `rearm.sp`, in `model/` the block decks of the model bench, and in `review/` the runs made outside CI |
+| `benches/` | ngspice decks: `steady.sp`, `startup.sp`, the channel's own `channel.sp`, the block benches `delay.sp`, `delay_vlim.sp`, `comparator.sp`, `rearm.sp`, the regulation's `bandgap.sp`, `bandgap_noise.sp`, `limiter.sp` and `loop.sp`, in `model/` the block decks of the model bench, and in `review/` the runs made outside CI |
 | `cumulus/measure.py` | measurement of PCE, VCR, reverse charge, settling, timing and device stress from a bench record |
 | `cumulus/model.py` | the cycle-level model of the rectifier on its tank |
 | `cumulus/blocks.py`, `cumulus/bench.py` | the model bench: block simulations at the corner, the model and one steady run |
@@ -196,7 +228,7 @@ The bench drives a 250 nH coil with 1.78 ohm in series from a sinusoidal EMF, wi
 
 PCE is the power into the load network over the power into AC_P and AC_N. VCR is the settled output over the measured amplitude, and vout_v is that VCR times the row's amplitude. Reverse charge is the charge a switch passes from AC to PGND over its forward charge, in the worst single cycle of either switch. A missed pulse is any cycle in which a switch gate does not rise exactly once, and both_on_ns is the time both switch gates spend above 0.4 V together. open_current_pct is the switch current when its gate falls through VDDC/2, as a share of that cycle's peak switch current, and negative once the current has reversed. It is printed as the lowest (open_current_pct) and highest (open_current_best_pct) over the measured cycles of both switches.
 
-Every run uses gear integration with reltol 1e-4 and chgtol 1e-12, the steady run a 0.25 ns maximum step, and the start-up run reltol 1e-3 with the default chgtol and trtol 12 at a 0.25 ns step; the design notes give the accuracy of each against tighter runs and why. `channel` runs the channel alone for four cycles: its terminal is driven through 9.1 ohm by a clipped sine fitted to the terminal of the steady bench at typical, 3.3 V and 1 kohm, VDDC is 0.897 of the amplitude through 2 ohm, the bias line comes from a diode-connected device fed 10 uA with the bias mirror's MIM capacitor, and bias-good is released after 60 ns. The on-time code comes from the corner's parameter `code` (3'b100), which `--at code=N` overrides for the code sweep. It prints the switch gate's pulse width and its closing time against the source's zero crossing, the gate's rise time, the terminal's lowest voltage while the switch is on, and the number of pulses. `model` is the command `python3 -m cumulus.bench`: the block simulations of the model (`benches/model/`, with the corner's models and the bench's cells put in front by `cumulus.blocks`), then `benches/steady.sp` at 3.3 V and 1 kohm with both channels on the extracted netlist and the steady bench's own measurement, then the model at the same point. It prints pce_model_pct, pce_transistor_pct, pce_error_pts, vcr_model and the model's and the transistors' reverse charge, opening current, closing time and control power side by side. Any ngspice error, failed measure or missing figure fails it. The block benches run one cell with its real neighbours: `delay.sp` the delay cell fed from a bias_mirror and loaded by both latches, at every code, `comparator.sp` and `rearm.sp` their cells with a terminal driven through a source impedance. On these benches the corner's vdd is VDDC.
+Every run uses gear integration with reltol 1e-4 and chgtol 1e-12, the steady run a 0.25 ns maximum step, and the start-up run reltol 1e-3 with the default chgtol and trtol 12 at a 0.25 ns step; the design notes give the accuracy of each against tighter runs and why. `channel` runs the channel alone for four cycles: its terminal is driven through 9.1 ohm by a clipped sine fitted to the terminal of the steady bench at typical, 3.3 V and 1 kohm, VDDC is 0.897 of the amplitude through 2 ohm, the bias line comes from a diode-connected device fed 10 uA with the bias mirror's MIM capacitor, and bias-good is released after 60 ns. The on-time code comes from the corner's parameter `code` (3'b100), which `--at code=N` overrides for the code sweep. It prints the switch gate's pulse width and its closing time against the source's zero crossing, the gate's rise time, the terminal's lowest voltage while the switch is on, and the number of pulses. `model` is the command `python3 -m cumulus.bench`: the block simulations of the model (`benches/model/`, with the corner's models and the bench's cells put in front by `cumulus.blocks`), then `benches/steady.sp` at 3.3 V and 1 kohm with both channels on the extracted netlist and the steady bench's own measurement, then the model at the same point. It prints pce_model_pct, pce_transistor_pct, pce_error_pts, vcr_model and the model's and the transistors' reverse charge, opening current, closing time and control power side by side. Any ngspice error, failed measure or missing figure fails it. The block benches run one cell with its real neighbours: `delay.sp` the delay cell fed from a bias_mirror and loaded by both latches, at every code, `comparator.sp` and `rearm.sp` their cells with a terminal driven through a source impedance. On these benches the corner's vdd is VDDC. `delay_vlim.sp` steps the delay cell's vlim below VDDC 3.0 V and prints the on-time's slope, its largest departure from a line down to 2.5 ns, and the drop where it reaches 2.5 ns. The regulation's benches drive their own supplies: `bandgap.sp` ramps VDDC from 0 to 1.7 V in 2 us, steps it to 2.0 V, holds it at 3.0 V and pulls vref 1% and 3% off through a resistor, with 0.2 pF on vref; `limiter.sp` ramps VOUT (which is VDDC) through the set point and the overvoltage level against an ideal 1.1877 V reference with the delay cells' precharge pulses on vlim; `loop.sp` breaks the limiter's loop at its sense input, with the rectifier as its averaged plant (gain on the on-time and output resistance at 1 and 10 kohm, 4.7 nF, a half-cycle lag) and the delay cell's gain taken from its own transients in the same deck, and then kicks the closed loop by 1 mV. Supply currents are averaged over a transient, never read from an operating point. `bandgap_noise.sp` is a noise analysis for `make bandgap-noise`.
 
 Each configuration plants its own faults in a copy of the project, and `signoff run` checks that a row or check catches each. All three were caught in the CI run of commit cac9c4a; the comparator fault's patch was regenerated against the redrawn cg_comparator schematic with the same change.
 
@@ -205,3 +237,4 @@ Each configuration plants its own faults in a copy of the project, and `signoff 
 | `dead_channel` (`signoff/cumulus.toml`) | channel N's bias-good pin tied to gnd, so that channel never fires | function_typical |
 | `comparator_pair_lengths` (`signoff/crossings.toml`) | the lengths of the comparator's input pair swapped, which moves the built-in offset (the model's trip_v) from about 0.3 V to 0.1 V | comparator_lead at slow_hot and fast_cold |
 | `switch_gate_via` (`signoff/channel.toml`) | the Via2 cuts of the switch's gate left out of the drawing | LVS |
+| `bandgap_startup` (`signoff/cumulus.toml`) | the bandgap's start-up branch left out, so the core can rest with no current | vref_startup_refgood at every corner |
