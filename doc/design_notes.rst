@@ -1041,3 +1041,18 @@ schematic, 10 Hz to 10 MHz) is 653 uV rms, 587 nV/rtHz at 1 kHz. The poly
 resistors make 354 uV of it, 29% of the noise power: R1 306 uV and R2
 158 uV, from their own spectra. The first bandgap gave 1,176 uV, 518 uV from
 its resistors.
+
+CPU time with the regulation's blocks
+-------------------------------------
+
+The whole CI run of commit fd26f00 took 71.9 CPU minutes (user 71.5, system
+0.4) and 11.6 minutes on 8 cores. Its model bench's steady run at typical,
+3.3 V and 1 kohm took 53.0 CPU seconds, so the whole run cost 81 such runs
+against the 85 budgeted. Runs before the regulation's block benches cost
+about 70, and the only simulations added since are these benches (the
+bandgap's six transients at five corners, the limiter's ramps, the loop
+bench's delay-cell transients, AC analyses and kicks, the delay cell against
+vlim, and the bandgap fault at three corners); their own share was not timed. The whole-circuit rows of the regulation
+(a light-load steady pair at fast_cold and one step run) are still to come,
+and with them the new blocks' transistors in every whole-circuit run, so the
+next step must find savings first.

@@ -31,7 +31,7 @@ From 0 V the rectifier starts passively through the PMOS pair and the switches' 
 
 ## Results
 
-Whole-circuit figures come from the extracted channel: both channel instances run on the netlist that `signoff` extracts from the drawn channel (the drawn devices with their junctions and the channel's wiring capacitance, no wire resistance), with pmos_pair and bias_mirror on their schematics. The channel's own rows come from its bench on the same extracted netlist, and the block rows from the cells' schematics. All are from the whole CI run of commit cac9c4a on a fresh clone: `signoff run` of `signoff/cumulus.toml`, `signoff/channel.toml` and `signoff/crossings.toml`. The circuit is that of commit b896209 (the leaf schematics have since been redrawn with the same netlists), and every transistor figure below is the same as in its run and in that of commit 777364c. Worst is the worst over the corners typical (tt, 25 C), slow_cold (ss, -20 C) and fast_hot (ff, 85 C), over the 16 mismatch samples at typical, or over the crossings slow_hot (ss, 85 C) and fast_cold (ff, -20 C).
+Whole-circuit figures come from the extracted channel: both channel instances run on the netlist that `signoff` extracts from the drawn channel (the drawn devices with their junctions and the channel's wiring capacitance, no wire resistance), with pmos_pair and bias_mirror on their schematics. The channel's own rows come from its bench on the same extracted netlist, and the block rows from the cells' schematics. All are from the whole CI run of commit cac9c4a on a fresh clone: `signoff run` of `signoff/cumulus.toml`, `signoff/channel.toml` and `signoff/crossings.toml`. The circuit is that of commit b896209 (the leaf schematics have since been redrawn with the same netlists), and every transistor figure below is the same as in its run, in that of commit 777364c, and in the whole CI run of commit fd26f00, whose delay cell has its vlim input tied to VDDC (the channel's gate pulse at typical is 9.466 ns there against 9.464 ns). Worst is the worst over the corners typical (tt, 25 C), slow_cold (ss, -20 C) and fast_hot (ff, 85 C), over the 16 mismatch samples at typical, or over the crossings slow_hot (ss, 85 C) and fast_cold (ff, -20 C).
 
 | Row | Limit | Worst | At | Typical | From | Status |
 |---|---|---|---|---|---|---|
@@ -73,11 +73,11 @@ The strap and via resistance is computed by `make straps` from the drawing at th
 
 The device stress at 3.3 V peak, from the same run on the extracted channel: the open switch's drain reaches 3.16 V and its gate-drain 3.16 V (slow_cold), the PMOS pair's source-drain 3.13 V (fast_hot), and its gate-drain the whole differential amplitude, 3.30 V, by construction. All are above the 3.0 V that the model card gives for sg13_hv. Control devices whose node follows a coil terminal see VDDC plus the terminal's undershoot, up to about 3.3 V (read off runs of the cells alone, since no bench figure prints them). The design notes give the devices.
 
-The whole `.ci/run` of commit cac9c4a on a fresh clone (CI=true, an empty HOME, `../shared` beside it) took 140.8 CPU minutes (user 140.2, system 0.6) and 22.9 minutes on 8 cores, within the 150 CPU minutes budgeted so that a 2-core machine finishes within CI's 120 minutes, and printed SIGNOFF PASS for `cumulus` and `channel`, SIGNOFF OPEN for `crossings` (its two pending rows), every planted fault caught, and 126 pytest tests passed. The whole run of commit 7163966 (a plotting module's code changed after it) gave the same verdicts and figures in 125.2 CPU minutes (user 124.6, system 0.6) and 20.7 minutes. The same simulations have taken 98.8 CPU minutes (commit 777364c) and 154.2 (commit adb2c27) on the same kind of machine, because its speed moved every run by up to 1.6 times, so the budget holds with 6% to spare and a machine as slow as that of the adb2c27 run would exceed it. The design notes ("CPU time of the drawn channel" and "CPU time with the model bench") give the split and what was tried. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
+The whole `.ci/run` of commit fd26f00 on a fresh clone (CI=true, an empty HOME, `../shared` beside it) exited 0 and printed SIGNOFF PASS for `cumulus` and `channel`, SIGNOFF OPEN for `crossings` (its two pending rows), all four planted faults caught, and 126 pytest tests passed. It took 71.9 CPU minutes (user 71.5, system 0.4) and 11.6 minutes on 8 cores. The model bench's steady run at typical, 3.3 V and 1 kohm took 53.0 CPU seconds in the same run, so the whole run cost 81 such steady runs, within the 85 budgeted so that a slow 2-core machine still finishes within CI's 120 minutes. Whole runs before the regulation's block benches (bandgap, limiter, loop, delay_vlim and the bandgap fault) cost about 70 (architecture, CPU); the split of this run between benches was not measured. Earlier whole runs took 125.2 and 140.8 CPU minutes (commits 7163966 and cac9c4a) on slower machines. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
 
 ## Output regulation
 
-The output is not regulated yet, but the blocks that will regulate it are built and judged on their own benches (architecture, Output regulation). The limiter shortens both channels' on-time once VOUT reaches its set point. It compares a divided VOUT (poly, filtered near 1.6 MHz) with a bandgap reference in a transconductor that charges an integrating capacitor with a zero, and its output, vlim, is the precharge level of both delay cells' ramps: at VDDC the on-time is the code's, and each volt below takes about 4.7 ns off it. Integral action leaves no static error at the output resistance of 73 to 85 ohm that the rectifier has at a held amplitude. While VOUT is below the set point, and while refgood or REG_EN is low, the integrator rests at its no-limit end and vlim stays within 10 mV of VDDC. A fast comparator at 3.0 V forces the shortest on-time within a cycle. Figures are from `signoff sim` of the CI configurations on the schematics (outside CI, on the tree of the final commit), at typical, slow_cold and fast_hot, and at the crossings slow_hot and fast_cold:
+The output is not regulated yet, but the blocks that will regulate it are built and judged on their own benches (architecture, Output regulation). The limiter shortens both channels' on-time once VOUT reaches its set point. It compares a divided VOUT (poly, filtered near 1.6 MHz) with a bandgap reference in a transconductor that charges an integrating capacitor with a zero, and its output, vlim, is the precharge level of both delay cells' ramps: at VDDC the on-time is the code's, and each volt below takes about 4.7 ns off it. Integral action leaves no static error at the output resistance of 73 to 85 ohm that the rectifier has at a held amplitude. While VOUT is below the set point, and while refgood or REG_EN is low, the integrator rests at its no-limit end and vlim stays within 10 mV of VDDC. A fast comparator at 3.0 V forces the shortest on-time within a cycle. Figures are from the whole CI run of commit fd26f00, on the schematics, at typical, slow_cold and fast_hot (`signoff/cumulus.toml`) and at the crossings slow_hot and fast_cold (`signoff/crossings.toml`); the start-up, supply-current and delay rows run at the first three only:
 
 | Figure | Row's limit | typical | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
@@ -230,7 +230,7 @@ PCE is the power into the load network over the power into AC_P and AC_N. VCR is
 
 Every run uses gear integration with reltol 1e-4 and chgtol 1e-12, the steady run a 0.25 ns maximum step, and the start-up run reltol 1e-3 with the default chgtol and trtol 12 at a 0.25 ns step; the design notes give the accuracy of each against tighter runs and why. `channel` runs the channel alone for four cycles: its terminal is driven through 9.1 ohm by a clipped sine fitted to the terminal of the steady bench at typical, 3.3 V and 1 kohm, VDDC is 0.897 of the amplitude through 2 ohm, the bias line comes from a diode-connected device fed 10 uA with the bias mirror's MIM capacitor, and bias-good is released after 60 ns. The on-time code comes from the corner's parameter `code` (3'b100), which `--at code=N` overrides for the code sweep. It prints the switch gate's pulse width and its closing time against the source's zero crossing, the gate's rise time, the terminal's lowest voltage while the switch is on, and the number of pulses. `model` is the command `python3 -m cumulus.bench`: the block simulations of the model (`benches/model/`, with the corner's models and the bench's cells put in front by `cumulus.blocks`), then `benches/steady.sp` at 3.3 V and 1 kohm with both channels on the extracted netlist and the steady bench's own measurement, then the model at the same point. It prints pce_model_pct, pce_transistor_pct, pce_error_pts, vcr_model and the model's and the transistors' reverse charge, opening current, closing time and control power side by side. Any ngspice error, failed measure or missing figure fails it. The block benches run one cell with its real neighbours: `delay.sp` the delay cell fed from a bias_mirror and loaded by both latches, at every code, `comparator.sp` and `rearm.sp` their cells with a terminal driven through a source impedance. On these benches the corner's vdd is VDDC. `delay_vlim.sp` steps the delay cell's vlim below VDDC 3.0 V and prints the on-time's slope, its largest departure from a line down to 2.5 ns, and the drop where it reaches 2.5 ns. The regulation's benches drive their own supplies: `bandgap.sp` ramps VDDC from 0 to 1.7 V in 2 us, steps it to 2.0 V, holds it at 3.0 V and pulls vref 1% and 3% off through a resistor, with 0.2 pF on vref; `limiter.sp` ramps VOUT (which is VDDC) through the set point and the overvoltage level against an ideal 1.1877 V reference with the delay cells' precharge pulses on vlim; `loop.sp` breaks the limiter's loop at its sense input, with the rectifier as its averaged plant (gain on the on-time and output resistance at 1 and 10 kohm, 4.7 nF, a half-cycle lag) and the delay cell's gain taken from its own transients in the same deck, and then kicks the closed loop by 1 mV. Supply currents are averaged over a transient, never read from an operating point. `bandgap_noise.sp` is a noise analysis for `make bandgap-noise`.
 
-Each configuration plants its own faults in a copy of the project, and `signoff run` checks that a row or check catches each. All three were caught in the CI run of commit cac9c4a; the comparator fault's patch was regenerated against the redrawn cg_comparator schematic with the same change.
+Each configuration plants its own faults in a copy of the project, and `signoff run` checks that a row or check catches each. All four were caught in the whole CI run of commit fd26f00; the comparator fault's patch was regenerated earlier against the redrawn cg_comparator schematic with the same change, and the dead_channel patch against the channel with its vlim pin.
 
 | Fault | Slip | Caught by |
 |---|---|---|
