@@ -1056,3 +1056,13 @@ vlim, and the bandgap fault at three corners); their own share was not timed. Th
 (a light-load steady pair at fast_cold and one step run) are still to come,
 and with them the new blocks' transistors in every whole-circuit run, so the
 next step must find savings first.
+
+Delay bench read a stray pulse at code 1
+----------------------------------------
+
+The delay bench took the on-time of each code from the second rising edge of
+the latch's input and the second of the cell's output. At code 1 and typical
+the output pulses once at about 5 ns, before the first set, so that code read
+-69.3 ns with no failed measure. The output's edge is now taken from the
+input's edge onwards, and code 1 reads 4.53 ns. No row judges codes other
+than 3'b100, whose figure did not change.
