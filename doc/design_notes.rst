@@ -975,7 +975,18 @@ run, far slower than the bench's 23 cycles. At fast_cold the operating point did
 ngspice fell back to a transient operating point, which left the output at
 0.11 V. So the limiter is not yet wired into ``cumulus_rectifier``: the
 channels' vlim is tied to VDDC, and every whole-circuit row still runs the
-open-loop rectifier. What must come first: a refgood that compares vref
+open-loop rectifier.
+
+The revised bandgap, whose refgood compares vref with a second core, was
+tried the same way under uic (capacitor nodes set, outside CI). Both cores
+start from the same scrambled state, so at fast_cold vref and the second
+core's level stood together near 2.8 V two cycles in and refgood rose for a
+while; vref then fell through the set point's range and was still 0.55 V,
+rising, 23 cycles in. Initial values on the transistors' inner nodes are not
+taken at all: ngspice creates them after it reads the .ic lines and ignores
+those (checked on the PSP gate node and the PNP's base). The reference can
+therefore only start right from an operating point, or from 0 V as in the
+start-up bench. What must come first: a refgood that compares vref
 itself with a level of its own, and a start for the whole-circuit benches
 that brings the reference and the integrator up at their operating values.
 
