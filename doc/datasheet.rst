@@ -518,6 +518,7 @@ inputs on the left and the reason for each device's size beside it.
    :width: 90%
 
    delay_cell: the current-starved on-time with its three code capacitors.
+   The ramp is precharged to vlim, tied to VDDC in the macro.
 
 .. figure:: schematics/sr_latch.png
    :width: 90%
@@ -539,6 +540,22 @@ inputs on the left and the reason for each device's size beside it.
    :width: 90%
 
    bias_mirror: the IBIAS reference, the bias line and bias-good.
+
+The regulation's two cells are built but not yet placed in the macro
+(`Output regulation`_).
+
+.. figure:: schematics/bandgap.png
+   :width: 100%
+
+   bandgap: the substrate-PNP core with its amplifier and start-up branch
+   (top), and refgood, which compares vref with a second small core (bottom).
+
+.. figure:: schematics/vout_limiter.png
+   :width: 100%
+
+   vout_limiter: divider, filter, transconductor, integrator and the vlim
+   follower (top), and the overvoltage comparator, its kick and the enable
+   logic (bottom).
 
 Sources
 -------

@@ -3,7 +3,7 @@
 set -eu
 
 out=${1:-doc/schematics}
-leaves="pmos_pair nmos_switch cg_comparator rearm_sense delay_cell sr_latch gate_driver interlock bias_mirror"
+leaves="pmos_pair nmos_switch cg_comparator rearm_sense delay_cell sr_latch gate_driver interlock bias_mirror bandgap vout_limiter"
 rcfile=$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT

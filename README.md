@@ -102,7 +102,7 @@ The output is not regulated yet, but the blocks that will regulate it are built 
 
 The loop stays within 0.04 mV of its operating point after a 1 mV kick at both points at every corner (loop_quiet). The bandgap's output noise is 653 uV rms from 10 Hz to 10 MHz at typical, 29% of its power from the poly resistors (`make bandgap-noise`, design notes). At vlim = VDDC the channel bench's gate pulse at codes 3'b011, 3'b100 and 3'b101 is within 2 ps of `doc/sweeps/code.csv` at typical and slow_cold, so the code table is unchanged at rest.
 
-The bandgap is a 1:24 substrate-PNP core self-biased through an amplifier, with a start-up branch, and its refgood compares vref with a second small core of its own. The bandgap's and limiter's schematics are generated as columns of devices joined mostly by net labels, not yet drawn as wired circuits like the other leaf cells. Its mismatch is 0.35% (sigma over 64 samples at typical), above the 0.3% that the set point's budget leaves it. The delay cell's law is linear only down to about 4 ns at the switch gate of the drawn channel, so at 5 to 10 kohm the limiter will regulate in the collapse below it, where the loop bench's deepest point is a secant over a steep step. The limiter is not wired into the macro: the whole-circuit steady bench cannot yet start the reference from its uic start, and a regulated output settles with the loop, over microseconds (design notes, "The reference in a whole-circuit start"). Until it is, `cumulus_rectifier` ties both channels' vlim to VDDC and has no REG_EN pin, and every whole-circuit figure above is the open-loop rectifier's.
+The bandgap is a 1:24 substrate-PNP core self-biased through an amplifier, with a start-up branch, and its refgood compares vref with a second small core of its own. Its mismatch is 0.35% (sigma over 64 samples at typical), above the 0.3% that the set point's budget leaves it. The delay cell's law is linear only down to about 4 ns at the switch gate of the drawn channel, so at 5 to 10 kohm the limiter will regulate in the collapse below it, where the loop bench's deepest point is a secant over a steep step. The limiter is not wired into the macro: the whole-circuit steady bench cannot yet start the reference from its uic start, and a regulated output settles with the loop, over microseconds (design notes, "The reference in a whole-circuit start"). Until it is, `cumulus_rectifier` ties both channels' vlim to VDDC and has no REG_EN pin, and every whole-circuit figure above is the open-loop rectifier's.
 
 ## Datasheet and sweeps
 
