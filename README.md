@@ -230,7 +230,7 @@ PCE is the power into the load network over the power into AC_P and AC_N. VCR is
 
 Every run uses gear integration with reltol 1e-4 and chgtol 1e-12, the steady run a 0.25 ns maximum step, and the start-up run reltol 1e-3 with the default chgtol and trtol 12 at a 0.25 ns step; the design notes give the accuracy of each against tighter runs and why. `channel` runs the channel alone for four cycles: its terminal is driven through 9.1 ohm by a clipped sine fitted to the terminal of the steady bench at typical, 3.3 V and 1 kohm, VDDC is 0.897 of the amplitude through 2 ohm, the bias line comes from a diode-connected device fed 10 uA with the bias mirror's MIM capacitor, and bias-good is released after 60 ns. The on-time code comes from the corner's parameter `code` (3'b100), which `--at code=N` overrides for the code sweep. It prints the switch gate's pulse width and its closing time against the source's zero crossing, the gate's rise time, the terminal's lowest voltage while the switch is on, and the number of pulses. `model` is the command `python3 -m cumulus.bench`: the block simulations of the model (`benches/model/`, with the corner's models and the bench's cells put in front by `cumulus.blocks`), then `benches/steady.sp` at 3.3 V and 1 kohm with both channels on the extracted netlist and the steady bench's own measurement, then the model at the same point. It prints pce_model_pct, pce_transistor_pct, pce_error_pts, vcr_model and the model's and the transistors' reverse charge, opening current, closing time and control power side by side. Any ngspice error, failed measure or missing figure fails it. The block benches run one cell with its real neighbours: `delay.sp` the delay cell fed from a bias_mirror and loaded by both latches, at every code, `comparator.sp` and `rearm.sp` their cells with a terminal driven through a source impedance. On these benches the corner's vdd is VDDC. `delay_vlim.sp` steps the delay cell's vlim below VDDC 3.0 V and prints the on-time's slope, its largest departure from a line down to 2.5 ns, and the drop where it reaches 2.5 ns. The regulation's benches drive their own supplies: `bandgap.sp` ramps VDDC from 0 to 1.7 V in 2 us, steps it to 2.0 V, holds it at 3.0 V and pulls vref 1% and 3% off through a resistor, with 0.2 pF on vref; `limiter.sp` ramps VOUT (which is VDDC) through the set point and the overvoltage level against an ideal 1.1877 V reference with the delay cells' precharge pulses on vlim; `loop.sp` breaks the limiter's loop at its sense input, with the rectifier as its averaged plant (gain on the on-time and output resistance at 1 and 10 kohm, 4.7 nF, a half-cycle lag) and the delay cell's gain taken from its own transients in the same deck, and then kicks the closed loop by 1 mV. Supply currents are averaged over a transient, never read from an operating point. `bandgap_noise.sp` is a noise analysis for `make bandgap-noise`.
 
-Each configuration plants its own faults in a copy of the project, and `signoff run` checks that a row or check catches each. All four were caught in the whole CI run of commit fd26f00; the comparator fault's patch was regenerated earlier against the redrawn cg_comparator schematic with the same change, and the dead_channel patch against the channel with its vlim pin.
+Each configuration plants its own faults in a copy of the project, and `signoff run` checks that a row or check catches each. All four were caught in the whole CI run of commit fd26f00; the comparator fault's patch was regenerated earlier against the redrawn cg_comparator schematic with the same change, and the dead_channel patch against the channel with its vlim pin. The bandgap fault's patch was regenerated after that run against the redrawn bandgap schematic (the same four devices removed, checked on the netlist), and `signoff run signoff/cumulus.toml --only faults` on commit 5d05629 caught both of that configuration's faults again.
 
 | Fault | Slip | Caught by |
 |---|---|---|
