@@ -220,7 +220,8 @@ Electrical characteristics
 The sign-off rows, with their figure at each corner, from the whole CI run of
 commit cac9c4a (``signoff run`` of every configuration in ``signoff/``). The
 whole CI run of commit fd26f00, with the delay cell's vlim input tied to VDDC,
-gave the same worst figures at the corners and crossings, and worst mismatch
+gave the same worst figures at the corners and crossings within 0.01 (reverse
+charge at 2.2 V 2.29%, model agreement 0.17 points), and worst mismatch
 samples of 1.08% (3.3 V) and 1.72% (2.2 V) reverse charge.
 Typical is tt at 25 C, slow_cold ss at -20 C with the passives at their
 worst-case end, and fast_hot ff at 85 C with the passives at their best-case

@@ -31,7 +31,7 @@ From 0 V the rectifier starts passively through the PMOS pair and the switches' 
 
 ## Results
 
-Whole-circuit figures come from the extracted channel: both channel instances run on the netlist that `signoff` extracts from the drawn channel (the drawn devices with their junctions and the channel's wiring capacitance, no wire resistance), with pmos_pair and bias_mirror on their schematics. The channel's own rows come from its bench on the same extracted netlist, and the block rows from the cells' schematics. All are from the whole CI run of commit cac9c4a on a fresh clone: `signoff run` of `signoff/cumulus.toml`, `signoff/channel.toml` and `signoff/crossings.toml`. The circuit is that of commit b896209 (the leaf schematics have since been redrawn with the same netlists), and every transistor figure below is the same as in its run and in that of commit 777364c. The whole CI run of commit fd26f00, whose delay cell has its vlim input tied to VDDC and whose drawn channel carries the vlim track, gave the same worst figures at the corners and crossings, while the worst mismatch samples moved a little: reverse charge 1.08% at 3.3 V (1.12% before) and 1.72% at 2.2 V (1.71% before). Its channel gate pulse at typical is 9.466 ns against 9.464 ns. Worst is the worst over the corners typical (tt, 25 C), slow_cold (ss, -20 C) and fast_hot (ff, 85 C), over the 16 mismatch samples at typical, or over the crossings slow_hot (ss, 85 C) and fast_cold (ff, -20 C).
+Whole-circuit figures come from the extracted channel: both channel instances run on the netlist that `signoff` extracts from the drawn channel (the drawn devices with their junctions and the channel's wiring capacitance, no wire resistance), with pmos_pair and bias_mirror on their schematics. The channel's own rows come from its bench on the same extracted netlist, and the block rows from the cells' schematics. All are from the whole CI run of commit cac9c4a on a fresh clone: `signoff run` of `signoff/cumulus.toml`, `signoff/channel.toml` and `signoff/crossings.toml`. The circuit is that of commit b896209 (the leaf schematics have since been redrawn with the same netlists), and every transistor figure below is the same as in its run and in that of commit 777364c. The whole CI run of commit fd26f00, whose delay cell has its vlim input tied to VDDC and whose drawn channel carries the vlim track, gave the same worst figures at the corners and crossings to the last digit given here but for reverse charge at 2.2 V, 2.29% (2.28% before), and model agreement, 0.17 points (0.16 before), while the worst mismatch samples moved a little: reverse charge 1.08% at 3.3 V (1.12% before) and 1.72% at 2.2 V (1.71% before). Its channel gate pulse at typical is 9.466 ns against 9.464 ns. Worst is the worst over the corners typical (tt, 25 C), slow_cold (ss, -20 C) and fast_hot (ff, 85 C), over the 16 mismatch samples at typical, or over the crossings slow_hot (ss, 85 C) and fast_cold (ff, -20 C).
 
 | Row | Limit | Worst | At | Typical | From | Status |
 |---|---|---|---|---|---|---|
