@@ -81,7 +81,9 @@ end
 destroy all
 
 * vref pulled off its value: refgood must stay low beyond 2% and be high within 1%
+* A case that cannot be measured leaves the count unprinted, so its row fails.
 set window_errors = 0
+set window_failed = 0
 foreach case 1 2 3 4
   if $case = 1
     set pull = down_near
@@ -110,6 +112,7 @@ foreach case 1 2 3 4
     echo "no pulled vref for $pull"
     let count = $failed + 1
     set failed = $&count
+    set window_failed = 1
   else
     let pull_error = 100*(v_pulled - $vref_hold)/$vref_hold
     let pull_good = 0
@@ -130,7 +133,9 @@ foreach case 1 2 3 4
   end
   destroy all
 end
-echo "refgood_window_errors = $window_errors"
+if $window_failed = 0
+  echo "refgood_window_errors = $window_errors"
+end
 echo "failed_measures = $failed"
 .endc
 .end

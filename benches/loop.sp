@@ -157,7 +157,12 @@ alterparam ton_deep = $&gain_deep
 alterparam depth_deep = $&drop_deep
 
 * loop gain at the onset and at the deep point
+* Without both delay gains, or off its limiting range, a point prints no margin,
+* so that its row fails instead of reading a wrong plant.
 let index = 0
+if failed > 0
+  let index = 2
+end
 while index < 2
   if index = 0
     alterparam deep = 0
@@ -178,9 +183,12 @@ while index < 2
   op
   let depth_op = v(vout) - v(vlim)
   echo "operating point $end: vout $&v(vout), vddc - vlim $&depth_op"
+  * a shell variable, since the analyses below each open a plot of their own
+  set placed = 1
   if abs(v(vout) - 2.955) > 0.02 or abs(depth_op - depth_target) > 0.1
     echo "operating point $end is outside the limiting range"
     let failed = failed + 1
+    set placed = 0
   end
   ac dec 40 1k 100meg
   let gain = -v(vout)/v(sense)
@@ -189,8 +197,8 @@ while index < 2
   * The last crossing: a gain peak above the first one would hide there.
   let fc = -1
   meas ac fc when gain_db=0 fall=last
-  if fc < 0
-    echo "no crossover found at $end"
+  if fc < 0 or $placed = 0
+    echo "no crossover found at $end, or no operating point to read it at"
     let failed = failed + 1
   else
     meas ac phase_c find phase_deg at=fc
@@ -209,7 +217,8 @@ while index < 2
   if t_last < 3.999u
     echo "the closed loop at $end stopped at $&t_last s"
     let failed = failed + 1
-  else
+  end
+  if t_last >= 3.999u and $placed = 1
     meas tran vlim_top max v(vlim) from=3u to=4u
     meas tran vlim_bottom min v(vlim) from=3u to=4u
     let swing = (vlim_top - vlim_bottom)*1e3

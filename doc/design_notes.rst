@@ -878,13 +878,15 @@ The delay cell's ramp is now precharged to vlim instead of VDDC (MP1's source
 on vlim, its body still on VDDC), so a limiter can shorten the on-time at a
 fixed ramp current. Moving the trip level instead could only lengthen the
 pulse, since MP5's source cannot rise above VDDC. On the delay bench
-(``delay_vlim``, VDDC 3.0 V, 3'b100) the on-time falls by 4.5 to 4.8 ns per
+(``delay_vlim``, VDDC 3.0 V, 3'b100, schematic, whole CI run of commit
+fd26f00) the on-time falls by 4.5 to 4.8 ns per
 volt of VDDC - vlim, within 0.5 to 0.6% of a straight line, down to 2.5 ns at
 a drop of 0.87 V (fast_hot) to 1.00 V (slow_cold). About 0.06 to 0.1 V further
 the precharge reaches MP5's trip level and the pulse collapses to the gates'
 own delay, about 0.3 ns in the cell. At vlim = VDDC the code table is the same
-as before to the printed digit at all five corners, and the drawn channel's
-rows are unchanged (9.466 ns at typical against 9.464).
+as before to the printed digit at all five corners (delay bench outside CI),
+and the drawn channel's rows are unchanged (9.466 ns at typical against
+9.464).
 
 The drawn channel's wiring adds about 2.3 ns to the pulse, so the 2.5 ns floor
 of the cell is about 4.8 ns at the switch gate, and the shortest pulse that
@@ -1015,10 +1017,10 @@ AC analysis to show it settles, since an AC analysis cannot show an unstable
 local loop.
 
 The overvoltage comparator's trip spread 17.6 mV (sigma at VOUT, 30 samples at
-typical on the limiter's own bench) with a 3 x 2 um pair and 1 x 1 um mirror,
+typical on a copy of the limiter bench outside CI, schematic) with a 3 x 2 um pair and 1 x 1 um mirror,
 too close to the 45 mV between the set point and the trip. A 12 x 4 um pair,
 2 x 2 um mirror and a tail three times larger (without which the response grew
-to 134 to 162 ns) brought it to 6.9 mV.
+to 134 to 162 ns) brought it to 6.9 mV on the same deck.
 
 Bandgap: mismatch and refgood
 -----------------------------
@@ -1034,9 +1036,11 @@ degenerated loads, and refgood compares vref with a second, small core of its
 own: two comparators hold it low unless vref lies within about 1.5% of that
 level, with hysteresis. With vref pulled through a resistor at VDDC 3.0 V,
 refgood is high 0.7 to 0.9% off and low 2.5 to 3% off at every corner
+(schematic, whole CI run of commit fd26f00)
 (refgood_window).
 
-Sigma over 64 samples at typical is now 0.35% (-0.78% to +0.97%; 0.27% over
+Sigma over 64 samples at typical (``signoff sim`` outside CI, schematic) is
+now 0.35% (-0.78% to +0.97%; 0.27% over
 the 16 samples of the project's seeds, which is luck of the draw), still
 above 0.3%. The amplifier's pair dominates (3.6 mV of the vref spread), then
 the mirrors (1.8 mV) and the load (1.6 mV). Every larger pair tried (100 x 4,
@@ -1077,3 +1081,14 @@ the output pulses once at about 5 ns, before the first set, so that code read
 -69.3 ns with no failed measure. The output's edge is now taken from the
 input's edge onwards, and code 1 reads 4.53 ns. No row judges codes other
 than 3'b100, whose figure did not change.
+
+Figures printed from a failed case
+----------------------------------
+
+Read again after the CI run of commit fd26f00: the loop bench printed its
+margins even when the delay cell's gain was not found or the operating point
+lay outside the limiting range, and the bandgap bench printed its refgood
+window count even when a pulled case gave no vref. Each counted the failure,
+but no row reads that count, so a bench that could not judge would have
+passed. Both now leave the figure out, so its row fails. No figure of that run
+came from such a case.

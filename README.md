@@ -85,7 +85,7 @@ The output is not regulated yet, but the blocks that will regulate it are built 
 | vref against typical (vref_spread) | within 0.6% | 0.00% | -0.16% | -0.10% | -0.15% | -0.15% |
 | vref at the end of a 2 us ramp to 1.7 V (vref_startup) | within 1% | 0.54% | 0.02% | 0.21% | | |
 | vref 1 us after a 0.3 V step (vref_startup_step) | within 0.1% | 0.006% | 0.059% | 0.002% | | |
-| refgood rises in the ramp, and is wrong with vref pulled 1% or 3% off | 1, and 0 errors | 1, 0 | 1, 0 | 1, 0 | | |
+| refgood high by the end of the 4 us start-up run, and wrong with vref pulled 1% or 3% off | 1, and 0 errors | 1, 0 | 1, 0 | 1, 0 | | |
 | Bandgap supply current, VDDC 3.0 V | at most 10 uA at typical | 9.4 uA | 7.1 uA | 13.1 uA | | |
 | Limiter set point, ideal 1.1877 V reference | 2.937 to 2.973 V | 2.9556 V | 2.9564 V | 2.9549 V | 2.9546 V | 2.9562 V |
 | Overvoltage trip | 2.985 to 3.015 V | 2.9995 V | 2.9999 V | 2.9989 V | 2.9990 V | 2.9998 V |
