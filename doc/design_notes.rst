@@ -1067,7 +1067,11 @@ against the 85 budgeted. Runs before the regulation's block benches cost
 about 70, and the only simulations added since are these benches (the
 bandgap's six transients at five corners, the limiter's ramps, the loop
 bench's delay-cell transients, AC analyses and kicks, the delay cell against
-vlim, and the bandgap fault at three corners); their own share was not timed. The whole-circuit rows of the regulation
+vlim, and the bandgap fault at three corners); their own share was not timed.
+The whole run of commit da28d9e, with the same simulations, took 68.9 CPU
+minutes against a steady run of 55.7 CPU seconds on the same machine an hour
+later, 74 steady runs, so the ratio itself moves by about a tenth from run to
+run. The whole-circuit rows of the regulation
 (a light-load steady pair at fast_cold and one step run) are still to come,
 and with them the new blocks' transistors in every whole-circuit run, so the
 next step must find savings first.

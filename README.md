@@ -73,7 +73,7 @@ The strap and via resistance is computed by `make straps` from the drawing at th
 
 The device stress at 3.3 V peak, from the same run on the extracted channel: the open switch's drain reaches 3.16 V and its gate-drain 3.16 V (slow_cold), the PMOS pair's source-drain 3.13 V (fast_hot), and its gate-drain the whole differential amplitude, 3.30 V, by construction. All are above the 3.0 V that the model card gives for sg13_hv. Control devices whose node follows a coil terminal see VDDC plus the terminal's undershoot, up to about 3.3 V (read off runs of the cells alone, since no bench figure prints them). The design notes give the devices.
 
-The whole `.ci/run` of commit fd26f00 on a fresh clone (CI=true, an empty HOME, `../shared` beside it) exited 0 and printed SIGNOFF PASS for `cumulus` and `channel`, SIGNOFF OPEN for `crossings` (its two pending rows), all four planted faults caught, and 126 pytest tests passed. It took 71.9 CPU minutes (user 71.5, system 0.4) and 11.6 minutes on 8 cores. The model bench's steady run at typical, 3.3 V and 1 kohm took 53.0 CPU seconds in the same run, so the whole run cost 81 such steady runs, within the 85 budgeted so that a slow 2-core machine still finishes within CI's 120 minutes. Whole runs before the regulation's block benches (bandgap, limiter, loop, delay_vlim and the bandgap fault) cost about 70 (architecture, CPU); the split of this run between benches was not measured. Earlier whole runs took 125.2 and 140.8 CPU minutes (commits 7163966 and cac9c4a) on slower machines. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
+The whole `.ci/run` of commit fd26f00 on a fresh clone (CI=true, an empty HOME, `../shared` beside it) exited 0 and printed SIGNOFF PASS for `cumulus` and `channel`, SIGNOFF OPEN for `crossings` (its two pending rows), all four planted faults caught, and 126 pytest tests passed. It took 71.9 CPU minutes (user 71.5, system 0.4) and 11.6 minutes on 8 cores. The model bench's steady run at typical, 3.3 V and 1 kohm took 53.0 CPU seconds in the same run, so the whole run cost 81 such steady runs, within the 85 budgeted so that a slow 2-core machine still finishes within CI's 120 minutes. The whole run of commit da28d9e, whose loop and bandgap benches leave a figure out when a case cannot be measured and whose two new schematics are redrawn with the same netlists, gave the same verdicts, faults and figures (the overvoltage trip moved by 10 uV) in 68.9 CPU minutes (user 68.5, system 0.4) and 10.7 minutes, against a steady run of 55.7 CPU seconds: 74 steady runs. Whole runs before the regulation's block benches (bandgap, limiter, loop, delay_vlim and the bandgap fault) cost about 70 (architecture, CPU); the split of this run between benches was not measured. Earlier whole runs took 125.2 and 140.8 CPU minutes (commits 7163966 and cac9c4a) on slower machines. The pending list, `signoff/pending`, holds every row above that is not met and every part not built yet.
 
 ## Output regulation
 
@@ -230,7 +230,7 @@ PCE is the power into the load network over the power into AC_P and AC_N. VCR is
 
 Every run uses gear integration with reltol 1e-4 and chgtol 1e-12, the steady run a 0.25 ns maximum step, and the start-up run reltol 1e-3 with the default chgtol and trtol 12 at a 0.25 ns step; the design notes give the accuracy of each against tighter runs and why. `channel` runs the channel alone for four cycles: its terminal is driven through 9.1 ohm by a clipped sine fitted to the terminal of the steady bench at typical, 3.3 V and 1 kohm, VDDC is 0.897 of the amplitude through 2 ohm, the bias line comes from a diode-connected device fed 10 uA with the bias mirror's MIM capacitor, and bias-good is released after 60 ns. The on-time code comes from the corner's parameter `code` (3'b100), which `--at code=N` overrides for the code sweep. It prints the switch gate's pulse width and its closing time against the source's zero crossing, the gate's rise time, the terminal's lowest voltage while the switch is on, and the number of pulses. `model` is the command `python3 -m cumulus.bench`: the block simulations of the model (`benches/model/`, with the corner's models and the bench's cells put in front by `cumulus.blocks`), then `benches/steady.sp` at 3.3 V and 1 kohm with both channels on the extracted netlist and the steady bench's own measurement, then the model at the same point. It prints pce_model_pct, pce_transistor_pct, pce_error_pts, vcr_model and the model's and the transistors' reverse charge, opening current, closing time and control power side by side. Any ngspice error, failed measure or missing figure fails it. The block benches run one cell with its real neighbours: `delay.sp` the delay cell fed from a bias_mirror and loaded by both latches, at every code, `comparator.sp` and `rearm.sp` their cells with a terminal driven through a source impedance. On these benches the corner's vdd is VDDC. `delay_vlim.sp` steps the delay cell's vlim below VDDC 3.0 V and prints the on-time's slope, its largest departure from a line down to 2.5 ns, and the drop where it reaches 2.5 ns. The regulation's benches drive their own supplies: `bandgap.sp` ramps VDDC from 0 to 1.7 V in 2 us, steps it to 2.0 V, holds it at 3.0 V and pulls vref 1% and 3% off through a resistor, with 0.2 pF on vref; `limiter.sp` ramps VOUT (which is VDDC) through the set point and the overvoltage level against an ideal 1.1877 V reference with the delay cells' precharge pulses on vlim; `loop.sp` breaks the limiter's loop at its sense input, with the rectifier as its averaged plant (gain on the on-time and output resistance at 1 and 10 kohm, 4.7 nF, a half-cycle lag) and the delay cell's gain taken from its own transients in the same deck, and then kicks the closed loop by 1 mV. Supply currents are averaged over a transient, never read from an operating point. `bandgap_noise.sp` is a noise analysis for `make bandgap-noise`.
 
-Each configuration plants its own faults in a copy of the project, and `signoff run` checks that a row or check catches each. All four were caught in the whole CI run of commit fd26f00; the comparator fault's patch was regenerated earlier against the redrawn cg_comparator schematic with the same change, and the dead_channel patch against the channel with its vlim pin. The bandgap fault's patch was regenerated after that run against the redrawn bandgap schematic (the same four devices removed, checked on the netlist), and `signoff run signoff/cumulus.toml --only faults` on commit 5d05629 caught both of that configuration's faults again.
+Each configuration plants its own faults in a copy of the project, and `signoff run` checks that a row or check catches each. All four were caught in the whole CI run of commit fd26f00; the comparator fault's patch was regenerated earlier against the redrawn cg_comparator schematic with the same change, and the dead_channel patch against the channel with its vlim pin. The bandgap fault's patch was regenerated after that run against the redrawn bandgap schematic (the same four devices removed, checked on the netlist), and `signoff run signoff/cumulus.toml --only faults` on commit 5d05629 and the whole CI run of commit da28d9e caught it again.
 
 | Fault | Slip | Caught by |
 |---|---|---|
