@@ -14,7 +14,7 @@
 
 Vvddc vddc 0 {vdd}
 
-* bias source from VDDC, out of compliance below 0.2 V
+* soft bias source from VDDC, within 1% of 10 uA above 0.25 V across it
 Bbias vddc ibias I = 10u*(1 - exp(-max(v(vddc, ibias), 0)/0.05))
 xbias ibias vbn bgood bgoodb vddc 0 bias_mirror
 

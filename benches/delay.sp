@@ -2,16 +2,22 @@
 .param b2=1 b1=0 b0=0
 .csparam vdd={vdd}
 
-* VDDC starts 0.3 V above the row's value and comes down to it by 1.5 ns, as it
-* does in operation, so bias-good is released. At 1.2 V and slow_cold the row's
-* VDDC lies between bias-good's falling and rising thresholds (1.14 and 1.21 V),
-* where a DC start would leave its state to the operating-point solver.
+* VDDC starts 0.3 V above the row's value and comes down to it by 1.5 ns
 Vvddc vddc 0 pwl(0 {vdd+0.3} 0.5n {vdd+0.3} 1.5n {vdd})
 Vscell vddc vddc_cell 0
 
-* bias source from VDDC, out of compliance below 0.2 V
+* bias line from its own mirror, fed from VDDC through a soft source (86% of
+* its current at 0.1 V across it, 98% at 0.2 V)
 Bbias vddc ibias I = 10u*(1 - exp(-max(v(vddc, ibias), 0)/0.05))
-xbias ibias vbn bgood bgoodb vddc 0 bias_mirror
+xbias ibias vbn mirror_good mirror_goodb vddc 0 bias_mirror
+
+* Bias-good comes from the bench through 1 kohm. The mirror holds it low below
+* 1.21 V at fast_hot and 1.35 V at slow_cold, so at the row's 1.2 V the delay
+* cell is checked below the lowest VDDC at which the control runs.
+Vgood good_src 0 pwl(0 {vdd+0.3} 0.5n {vdd+0.3} 1.5n {vdd})
+Vgoodb goodb_src 0 0
+Rgood good_src bgood 1k
+Rgoodb goodb_src bgoodb 1k
 
 * arm and pulse latches as in the channel, set through 1 kohm with 0.3 ns edges
 * Set is held 6 ns because the pulse latch sets slowly at 1.2 V and slow_cold.

@@ -9,7 +9,7 @@ Vscell vddc vddc_cell 0
 Vvlim vlim_src 0 pwl(0 {vdd+0.3-drop} 0.5n {vdd+0.3-drop} 1.5n {vdd-drop})
 Vslim vlim_src vlim 0
 
-* bias source from VDDC, out of compliance below 0.2 V
+* soft bias source from VDDC, within 1% of 10 uA above 0.25 V across it
 Bbias vddc ibias I = 10u*(1 - exp(-max(v(vddc, ibias), 0)/0.05))
 xbias ibias vbn bgood bgoodb vddc 0 bias_mirror
 

@@ -30,8 +30,11 @@ Rload load 0 {rload}
 Cload load esr 4.7n
 Resr esr 0 0.05
 
-* bias source from VOUT, out of compliance below 0.2 V
-Bbias vout ibias_src I = 10u*(1 - exp(-max(v(vout, ibias_src), 0)/0.05))
+* bias source from VOUT: 10 uA with 0.2 V or more across it and none below
+* (cut), or falling linearly below 0.2 V as a transistor source leaving
+* saturation (ibias_linear=1)
+.param ibias_linear=0
+Bbias vout ibias_src I = ibias_linear ? 10u*min(1, max(v(vout, ibias_src), 0)/0.2) : 10u*0.5*(1 + tanh((v(vout, ibias_src) - 0.2)/0.005))
 
 * code 3'b100 through 1 kohm
 Rdly2 dly2 vddc 1k
@@ -42,16 +45,16 @@ Rdly0 dly0 0 1k
 set num_threads=1
 * The start-up figures are read in microseconds and in millivolts of the final
 * output, so this run takes reltol 1e-3 with ngspice's default chgtol and
-* trtol 12, at a 0.25 ns maximum step. On the extracted channel the 0.25 ns step
-* moved t90 by under 1 ns and the final output by under 0.5 mV against 0.2 ns,
-* at every corner (design notes, "CPU time of the drawn channel").
-option method=gear reltol=1e-3 chgtol=1e-14 trtol=12
+* trtol 12, at a 0.35 ns maximum step, with the KLU solver. Against a 0.25 ns
+* step the 0.35 ns step moved t90 by under 1 ns and the final output by under
+* 1 mV at typical and slow_cold (design notes, "CPU time of six start-up runs").
+option method=gear reltol=1e-3 chgtol=1e-14 trtol=12 klu
 set wr_singlescale
 set wr_vecnames
 
 * 15 us from rest, about 200 cycles
 save v(acp) v(acn) v(vout) v(vddc) v(xdut.xchp.ng) v(xdut.xchn.ng)
-tran 0.25n 15u 0 0.25n uic
+tran 0.35n 15u 0 0.35n uic
 let v_acp = v(acp)
 let v_acn = v(acn)
 let v_vout = v(vout)

@@ -34,16 +34,18 @@ Resr esr 0 0.05
 * sit at VOUT, and the output precharged
 .ic v(tank_p)={vpre} v(tank_n)={vpre} v(acp)={vpre} v(acn)={vpre} v(vout)={vpre} v(load)={vpre} v(vddc)={vpre}
 
-* bias line near its value, so that both channels fire from the first cycle
+* bias line at its typical value, so that both channels fire from the first cycle
 * At slow_cold a bias line charging from 0 V from 10 uA missed channel N's
-* first pulse, and the first EMF correction then swung the output.
-.ic v(xdut.vbn)=0.9
+* first pulse, and the first EMF correction then swung the output. The charge
+* sits on the MIM capacitor's inner node, behind the kit's 55 mohm, so that
+* node is set too, and the IBIAS pin beside it.
+.ic v(xdut.vbn)=1.05 v(xdut.xbias.xc3.1)=1.05 v(ibias)=1.05
 
 * charge steps into the load while the operating point is found
 Iset 0 load 0
 
-* bias source from VOUT, out of compliance below 0.2 V
-Bbias vout ibias_src I = 10u*(1 - exp(-max(v(vout, ibias_src), 0)/0.05))
+* bias source from VOUT: 10 uA with 0.2 V or more across it and none below
+Bbias vout ibias_src I = 10u*0.5*(1 + tanh((v(vout, ibias_src) - 0.2)/0.005))
 
 * code 3'b100 through 1 kohm
 Rdly2 dly2 vddc 1k
@@ -86,7 +88,9 @@ reset
 * efficiency: the output is stepped by a one-cycle charge to VCR times the
 * row's amplitude, and the EMF set for the input power that output needs,
 * through the tank. From the second correction on, the tank's gain is
-* scaled by what the last EMF really gave.
+* scaled by what the last EMF really gave, and the step also takes out the
+* last cycle's slope. The first step leaves the slope alone: three cycles
+* from the start it is the start's own transient, not a drift.
 let t_stop = 23*period
 save v(vdiff) v(acp) v(acn) i(vsacp) i(vsacn) i(vspgp) i(vspgn) v(vout) i(vsload) v(vddc) i(vsvddc) i(vsbias) v(xdut.xchp.ng) v(xdut.xchn.ng)
 let t_next = 3*period
@@ -121,7 +125,10 @@ while step < 3
   let rin = rload*(p_out/p_in)*amp*amp/(2*vo_last*vo_last)
   let zp = rin/(1 + j(omega*554e-12*rin))
   let e_now = vdd/(scale*mag(zp/(zs + zp)))
-  let charge = cload*(target - 2*vo_last + vo_before)/period
+  let charge = cload*(target - vo_last)/period
+  if step > 0
+    let charge = cload*(target - 2*vo_last + vo_before)/period
+  end
   echo "step $&step: amplitude $&amp V, vout $&vo_last V, target $&target V, emf to $&e_now V"
   delete all
   alter vctl dc = $&e_now

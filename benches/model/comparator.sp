@@ -6,7 +6,7 @@
 Vcontrol vddc 0 dc {vddc} pwl(0 0 5n {vddc})
 Vmirror mirror 0 dc {vddc} pwl(0 0 5n {vddc})
 
-* bias source from VDDC, out of compliance below 0.2 V
+* soft bias source from VDDC, within 1% of 10 uA above 0.25 V across it
 Bbias mirror ibias I = 10u*(1 - exp(-max(v(mirror, ibias), 0)/0.05))
 xbias ibias vbn bgood bgoodb mirror 0 bias_mirror
 

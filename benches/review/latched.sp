@@ -26,8 +26,8 @@ Rload load 0 {rload}
 Cload load esr 4.7n
 Resr esr 0 0.05
 
-* bias source from VOUT, out of compliance below 0.2 V
-Bbias vout ibias_src I = 10u*(1 - exp(-max(v(vout, ibias_src), 0)/0.05))
+* bias source from VOUT: 10 uA with 0.2 V or more across it and none below
+Bbias vout ibias_src I = 10u*0.5*(1 + tanh((v(vout, ibias_src) - 0.2)/0.005))
 
 * code 3'b100 through 1 kohm
 Rdly2 dly2 vddc 1k
