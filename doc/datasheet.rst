@@ -46,16 +46,23 @@ current and the terminal rises, so the conduction ends a little early, which
 costs some output voltage but no reverse charge.
 
 From 0 V the rectifier starts passively through the PMOS pair and the
-switches' drain junctions. Bias-good holds every latch reset until IBIAS flows
-and VDDC stands about 0.1 V above the bias line, and a 200 kohm resistor holds
-each switch gate at its source until then.
+switches' drain junctions, and a 200 kohm resistor holds each switch gate at
+its source. Bias-good holds every latch reset until IBIAS exceeds 6 to 8 uA
+and VDDC stands at least 1.24 times the bias line, where a source that needs
+0.2 V across it delivers IBIAS in full. That is 1.23 V at ff and 85 C and
+1.37 V at ss and -20 C, 0.1 V below the passive output at the slow corners.
+Bias-good falls again at 1.22 times the bias line (1.21 to 1.35 V), with the
+full current still flowing, so a dip of the output hands the switches back to
+passive rectification until the bias is whole again.
 
 .. figure:: plots/startup.png
    :width: 90%
 
-   Start-up from 0 V at 2.2 V peak and 2 kohm, typical, extracted channel
-   (``make sweep``). The step near 3.6 us is the control taking over from
-   passive rectification.
+   Start-up from 0 V at 2.2 V peak and 2 kohm, typical, extracted channel,
+   IBIAS from a source that stops conducting below 0.2 V (record of the
+   start-up run in the whole CI run of commit 3e88fd7). The step near 5.2 us
+   is the control taking over from passive rectification, once bias-good
+   rises at 1.30 V.
 
 Output regulation
 ~~~~~~~~~~~~~~~~~
@@ -128,7 +135,8 @@ Operating conditions
      -
    * - IBIAS
      - 10 uA
-     - the bench feeds it from VOUT through a source that needs 0.2 V
+     - the bench feeds it from VOUT through a source that stops conducting
+       below 0.2 V across it; bias-good waits until it delivers 10 uA in full
    * - DLY[2:0]
      - 3'b100
      - every figure is taken at this code
@@ -218,11 +226,9 @@ Electrical characteristics
 --------------------------
 
 The sign-off rows, with their figure at each corner, from the whole CI run of
-commit cac9c4a (``signoff run`` of every configuration in ``signoff/``). The
-whole CI run of commit fd26f00, with the delay cell's vlim input tied to VDDC,
-gave the same worst figures at the corners and crossings within 0.01 (reverse
-charge at 2.2 V 2.29%, model agreement 0.17 points), and worst mismatch
-samples of 1.08% (3.3 V) and 1.72% (2.2 V) reverse charge.
+commit 3e88fd7 (``signoff run`` of every configuration in ``signoff/``). The
+start-up runs feed IBIAS through a source that stops conducting below 0.2 V
+across it.
 Typical is tt at 25 C, slow_cold ss at -20 C with the passives at their
 worst-case end, and fast_hot ff at 85 C with the passives at their best-case
 end. Whole-circuit rows are on the extracted channel, the block rows on the
@@ -247,7 +253,7 @@ schematic.
    * - VCR, 3.3 V peak, 1 kohm
      - at least 0.88
      - 0.898
-     - 0.894
+     - 0.893
      - 0.895
      - met
    * - VCR, 2.2 V peak, 2 kohm
@@ -258,51 +264,69 @@ schematic.
      - met
    * - Reverse charge, worst cycle, 3.3 V peak, 1 kohm
      - at most 5%
-     - 0.77%
+     - 0.79%
      - 0.55%
      - 0.92%
      - met
    * - Reverse charge, worst cycle, 2.2 V peak, 2 kohm
      - at most 5%
-     - 1.23%
+     - 1.24%
      - 2.28%
      - 1.75%
      - met
    * - Reverse charge, worst of 16 mismatch samples, 3.3 V, 1 kohm
      - at most 8%
-     - 1.12%
+     - 1.03%
      -
      -
      - met
    * - Reverse charge, worst of 16 mismatch samples, 2.2 V, 2 kohm
      - at most 8%
-     - 1.71%
+     - 1.64%
      -
      -
      - met
    * - Start-up to 90% of final output, 2.2 V peak, 2 kohm
      - at most 10 us
-     - 6.86 us
-     - 7.60 us
-     - 6.35 us
+     - 7.82 us
+     - 9.41 us
+     - 6.93 us
+     - met
+   * - The same with a bias source falling linearly below 0.2 V
+     - at most 10 us
+     -
+     - 9.44 us
+     -
      - met
    * - Final output of the start-up run
      - at least 1.76 V
-     - 2.006 V
-     - 2.000 V
      - 2.001 V
+     - 1.987 V
+     - 1.998 V
+     - met
+   * - VDDC at bias-good's rise, schematic
+     - at most 1.40 V
+     - 1.303 V
+     - 1.373 V
+     - 1.231 V
+     - met
+   * - IBIAS at bias-good's rise and fall, share of 10 uA, schematic
+     - at least 99%
+     - 100%, 100%
+     - 100%, 100%
+     - 100%, 99.8%
      - met
    * - Control power, 3.3 V peak, 1 kohm
      - at most 1.4 mW
-     - 0.487 mW
+     - 0.484 mW
      -
      -
      - met
    * - Output, 3.3 V peak, 1 kohm
      - at most 3.0 V
-     - 2.963 V
-     - 2.949 V
-     - 2.955 V
+     - 2.962 V
+     - 2.946 V
+     - 2.953 V
      - met
    * - Missed pulses and gate overlap, steady and start-up runs
      - 0
@@ -312,7 +336,7 @@ schematic.
      - met
    * - Model PCE against the extracted transistors
      - at most 3 points
-     - 0.16
+     - 0.14
      -
      -
      - met
@@ -331,8 +355,8 @@ schematic.
 
 The specification's ranges also cross: a slow die can run hot and a fast die
 cold. At those crossings (slow_hot: ss, 85 C, passives best-case; fast_cold:
-ff, -20 C, passives worst-case), at 3.3 V and 1 kohm, two rows are missed and
-stand on the pending list. The path resistance rises on a slow die at 85 C
+ff, -20 C, passives worst-case) the macro starts within the limit, but at
+3.3 V and 1 kohm two rows are missed and stand on the pending list. The path resistance rises on a slow die at 85 C
 and falls on a fast die at -20 C, and one fixed resistance cannot hold both.
 
 .. list-table::
@@ -344,22 +368,32 @@ and falls on a fast die at -20 C, and one fixed resistance cannot hold both.
      - slow_hot
      - fast_cold
      - Status
+   * - Start-up to 90% of final output, 2.2 V peak, 2 kohm
+     - at most 10 us
+     - 8.89 us
+     - 6.97 us
+     - met
+   * - Final output of the start-up run
+     - at least 1.76 V
+     - 1.961 V
+     - 2.023 V
+     - met
    * - VCR, 3.3 V peak, 1 kohm
      - at least 0.88
      - 0.875
-     - 0.912
+     - 0.913
      - missed at slow_hot
    * - Output, 3.3 V peak, 1 kohm
      - at most 3.0 V
      - 2.887 V
-     - 3.010 V
+     - 3.013 V
      - missed at fast_cold
    * - Reverse charge, worst cycle
      - at most 5%
-     - 0.42%
-     - 1.88%
+     - 0.43%
+     - 1.86%
      - met
-   * - Missed pulses and gate overlap
+   * - Missed pulses and gate overlap, steady and start-up runs
      - 0
      - 0
      - 0
@@ -371,7 +405,7 @@ and falls on a fast die at -20 C, and one fixed resistance cannot hold both.
      - met
 
 The channel's own bench drives its terminal as at 3.3 V and 1 kohm and gives,
-on the extracted channel, a gate pulse of 9.46, 9.76 and 9.23 ns (typical,
+on the extracted channel, a gate pulse of 9.47, 9.76 and 9.23 ns (typical,
 slow_cold, fast_hot), a gate closing +0.09, +0.26 and -0.03 ns after the
 source's zero crossing, and a gate rise of 0.48 to 0.53 ns.
 
@@ -381,7 +415,10 @@ Performance curves
 The model (``cumulus/model.py``) solves the rectifier's periodic steady state
 from block results that its bench simulates at each corner. The lines are the
 model and the markers the transistor points on the extracted channel, both
-from ``make sweep``. At the 41 transistor points that fall on the model's
+from ``make sweep`` of commit f088c75. The sweep was not rerun after bias-good
+came to wait for the full bias (commit 3e88fd7), which moved PCE by at most
+0.05 point and VCR by at most 0.002 at the two operating points in the CI
+runs, well inside what the curves resolve. At the 41 transistor points that fall on the model's
 grid, its PCE lies within 2.3 points of the transistors', its VCR within
 0.020 and its reverse charge within 2.1 points. It reads high on PCE at light
 loads and 3.3 V (by 1.2 to 2.3 points at 10 kohm), where the output rises
@@ -541,7 +578,8 @@ inputs on the left and the reason for each device's size beside it.
 .. figure:: schematics/bias_mirror.png
    :width: 90%
 
-   bias_mirror: the IBIAS reference, the bias line and bias-good.
+   bias_mirror: the IBIAS reference, the bias line and bias-good, the NAND of
+   a current flag and a room detector that compares a divided VDDC with vbn.
 
 The regulation's two cells are built but not yet placed in the macro
 (`Output regulation`_).
@@ -569,7 +607,7 @@ Sources
    * - Figures
      - Made by
    * - Electrical characteristics
-     - the whole CI run of commit cac9c4a
+     - the whole CI run of commit 3e88fd7
    * - ``doc/sweeps/transistor.csv``, ``doc/sweeps/code.csv``
      - ``make sweep`` (``signoff sim`` of the steady and channel benches,
        gathered by ``cumulus/points.py``) on commit f088c75
@@ -578,7 +616,9 @@ Sources
        results at each corner and at -20 and 85 C) on the same commit
    * - ``doc/plots/*.png``
      - ``make plots`` (``cumulus/plots.py``), from the CSV files and the
-       sweep's records
+       sweep's records of commit f088c75; ``startup.png`` from the start-up
+       record of the whole CI run of commit 3e88fd7 (``make plots
+       SWEEP=FOLDER`` with that record in the sweep's place)
    * - ``doc/schematics/*.png``
      - ``make schematics`` (``doc/schematics.sh``)
    * - ``doc/channel_layout.png``

@@ -1096,3 +1096,119 @@ window count even when a pulled case gave no vref. Each counted the failure,
 but no row reads that count, so a bench that could not judge would have
 passed. Both now leave the figure out, so its row fails. No figure of that run
 came from such a case.
+
+Start-up stalled with a source that needs 0.2 V
+-----------------------------------------------
+
+The start-up bench fed IBIAS through 10u*(1 - exp(-V/0.05)), which conducts
+63% of its current at 50 mV, while the README named a source that stops
+conducting below 0.2 V across it. With such a source, 10u*0.5*(1 + tanh((V -
+0.2)/5 mV)), ``signoff sim`` of the start-up bench at typical ended with the
+output near 1.03 V, still moving by 31 mV over its last ten cycles, with six
+pulses missed or doubled. The bias mirror alone (VDDC ramped from 0 to 3.0 V
+in 20 us and back, IBIAS from VDDC, decks run outside CI) showed the cause.
+The current flag was satisfied by 0.12 to 0.19 uA, and the headroom detector
+released with VDDC 0.07 to 0.12 V above vbn. A source that needs 0.2 V holds
+0.19 V across it while its current is still partial, so bias-good rose at
+0.61 V (fast_hot), 0.75 V (typical) and 0.85 V (slow_cold) with a fifth of a
+microamp flowing, and on the way down it never fell. The control then took
+over with next to no bias.
+
+Bias-good is now the NAND of two checks. The room detector compares a rhigh
+divider of VDDC with vbn in an NMOS pair, so it rises once VDDC is 1.24 times
+vbn and falls at 1.22 times vbn (a switch shorts part of the divider once
+bias-good is up). At full current that is 0.24 to 0.27 V across the source on
+the way up and 0.22 to 0.24 V on the way down. At a partial current vbn is
+lower, and so is the detector's threshold, which is why the second check is
+needed: the current flag compares a 1:1 copy of IBIAS with the current that a
+PMOS threshold drives through an rppd resistor, about 110 kohm, which must be
+exceeded before bias-good can rise and is switched off once it has.
+
+Three attempts, each with the bias mirror alone at the five corners and the
+start-up bench:
+
+- The divider at 1.29 times vbn with the old flag released at 0.87 V at
+  fast_hot with 1.6 uA flowing.
+- A flag with a 118 kohm rhigh reference and the divider at 1.27 and 1.22
+  times vbn started at every corner with no missed pulse, but slow_cold
+  reached 90% only at 10.03 us. Bias-good rose there at 1.42 V, which the
+  passive output (1.475 V at slow_cold and 1.497 V at slow_hot after 15 us,
+  with IBIAS off) reaches only after 8 us. Two faults of the flag turned up on
+  the way. Its sense's sink was gated by its own input, so the flag's current
+  grew with VDDC (2.6 uA at 1.0 V, 8.3 uA at 3.3 V, typical); it is now gated
+  by vbn. And the ramp coupled the flag's node up while no current flowed, so
+  bias-good rose briefly at 0.44 to 0.73 V; a 37 fF MIM capacitor holds the
+  node down.
+- The divider at 1.24 times vbn with the rhigh reference rose at about 1.0 V
+  at the fast corners, where the flag let 3 to 4 uA through (rhigh spreads
+  25% over the corners). With rppd (10%) the flag needs 5.9 to 7.9 uA over
+  the five corners, nearly flat from 1.2 to 3.3 V of VDDC, and the divider was
+  halved to 0.9 Mohm to cut its lag. Taken.
+
+On a 100 us ramp (``signoff sim`` of ``benches/bias_good.sp``) bias-good rises
+at 1.303, 1.373, 1.231, 1.372 and 1.236 V (typical, slow_cold, fast_hot,
+slow_hot, fast_cold) and falls 20.6 to 25.7 mV lower, with IBIAS at 100% at
+each rise and at least 99.8% at each fall, for either source. Over 30
+mismatch samples at typical (outside CI) the headroom at the rise has a sigma
+of 3 mV. On the 20 us ramp the room detector's lag moves the rise up by about
+10 mV and the fall down by as much.
+
+The bias line stands at 1.11 V at both slow corners, so a source that needs
+0.2 V can be whole only above 1.31 V, which the passive output reaches at
+about 5.8 us at slow_cold. Bias-good rises at 1.37 V there at about 7.2 us,
+and the control then needs 2.2 us to 90%, so slow_cold's start-up lies within
+a microsecond of its 10 us limit with this bias line. In the whole CI run of
+commit 3e88fd7 start-up reached 90% at 7.82, 9.41 and 6.93 us (typical,
+slow_cold, fast_hot), at 8.89 and 6.97 us at the crossings (slow_hot,
+fast_cold) and at 9.44 us at slow_cold with a source whose current falls
+linearly below 0.2 V, with no missed pulse and no overlap of the gates.
+
+The steady bench's bias-line precharge
+--------------------------------------
+
+The steady bench set vbn to 0.9 V at its start, so that both channels would
+fire from the first cycle. The charge of the bias line sits on its MIM
+capacitor's inner node, behind the kit's 55 mohm, which started at 0 V, so vbn
+fell to 0.18 V in the first step and built up over about 100 ns. The old
+bias-good released at once with a partial bias, and channel P missed its
+first pulse at 48 ns. The new one waits for the bias, and the model bench's
+steady record at typical then missed the 5 mV settling acceptance (5.6 mV
+still to go). The bench now sets the inner node and the IBIAS pin to 1.05 V as
+well, bias-good rises within 20 ns and both channels fire from the first
+cycle.
+
+With that start, two of the 42 steady records of a whole CI run (committed
+as a trial, not landed) still missed the acceptance: mismatch sample 12 at
+3.3 V (-5.6 mV) and fast_cold at the crossings (-6.9 mV). Over the 16 samples
+at 3.3 V the error had moved from a mean of +0.5 mV (the old circuit and
+start) to -1.5 mV. The error comes from the first correction: three cycles
+from the start, the output's slope is the start's own transient, and the step
+that cancels it carried the start into every later correction. Three other
+changes of the last correction were tried on eight records and not taken:
+stepping to the output extrapolated from its slope (-10 to +9 mV), taking the
+load capacitor's energy out of both powers at every step (up to +34 mV), and
+only at the last step (-6.0 to +4.9 mV); a VCR guess of 0.897 at the start
+gave -5.6 mV at typical. The first correction now leaves the slope alone, and
+all 42 records land within -3.4 and +1.3 mV (``signoff sim`` of every steady
+run of both configurations).
+
+CPU time of six start-up runs
+-----------------------------
+
+The new rows add three start-up runs, which cost about seven steady runs each
+at a 0.25 ns step. Run two at a time beside six others on one machine,
+typical and slow_cold took 26.6 CPU minutes at 0.25 ns with KLU, 23.8 at
+0.3 ns, 22.4 at 0.35 ns and 23.7 at 0.4 ns with trtol 7 (44,000 time points
+against 61,000, no longer bound by the step). KLU alone saved 7% at typical
+(9.9 against 10.6 CPU minutes). At 0.35 ns t90 moved by 0.6 ns at slow_cold and
+not at all at typical, and the final output by 0.6 mV, against 0.25 ns. A
+0.5 ns step had stopped with "timestep too small" at 13.5 us. The start-up
+bench now runs at 0.35 ns with KLU.
+
+The whole CI run of commit 3e88fd7 took 158.5 CPU minutes (user 157.8, system
+0.7) against a steady run of 126.1 CPU seconds in its model bench: 75 steady
+runs. By the runs' own times the six start-up runs took about 27 of them, the
+40 steady runs of the rows about 36 and the loop bench's five runs 4. The
+trial run before the first correction changed, with the old circuit's
+mismatch samples running four at a time beside it for its last minutes, came
+to about 81.

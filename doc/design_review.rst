@@ -8,8 +8,9 @@ shown with a failing case. The table keeps each case, what was changed, and the
 run or test that now covers it. The first cut of the circuit was reviewed in
 turn, and the plan's revision after it once more, and their findings follow in
 two more tables, then the drawn channel's, the review of the drawn
-channel's results, and the reviews of the regulation plan and of the model and
-datasheet in the last two. Statuses are as of
+channel's results, the reviews of the regulation plan and of the model and
+datasheet, and last a start-up fault found with the bias source that the
+README names. Statuses are as of
 the whole CI run named in the README, with both channels on the extracted
 netlist of the drawn channel, unless a row names another run.
 
@@ -77,7 +78,7 @@ First review
      - Bias-good from a mirrored copy of IBIAS holds every latch reset and so
        every driver low. The latch is reset-dominant.
      - start-up run with the pulse latch forced set and VOUT from 0.9 V.
-       Run at all three corners outside CI (``make review``). With the lean latches of commit fe57dcf the runs end at 2.003 to 2.009 V with no missed pulse, but the forced-set gates rise to 0.89 V and both stay above 0.4 V together for 14, 28 and 6.7 ns (typical, slow_cold, fast_hot) before the clear acts, longer than the 5.3, 0 and 4.6 ns of the earlier latches. Met as to the failing case; the slower clear is open (design notes).
+       Run at all three corners outside CI (``make review``). With the lean latches of commit fe57dcf the runs end at 2.003 to 2.009 V with no missed pulse, but the forced-set gates rise to 0.89 V and both stay above 0.4 V together for 14, 28 and 6.7 ns (typical, slow_cold, fast_hot) before the clear acts, longer than the 5.3, 0 and 4.6 ns of the earlier latches. Met as to the failing case; the slower clear is open (design notes). ``make review`` on commit 3e88fd7, with the bias source that the README names: the latched run stops with "timestep too small" at typical (5.97 us) and fast_hot (9.03 us), as it did at typical (9.77 us) on the commit before, and at slow_cold its 12 us run ends before the output has settled (10.4 mV over the last ten cycles), since bias-good now waits for the full bias. Its forced-set gates peak at 0.27 V at slow_cold. Open: the latched deck needs a longer run and a step that holds.
    * - 7
      - A channel that never fires passes every 2.2 V row, because the other
        side alone gives VCR 0.87 to 0.93 and the dead switch's reverse charge is
@@ -119,7 +120,7 @@ Second review
        the project's own hold them: startup_final (at least 1.76 V, the
        output that VCR 0.80 implies) and startup_function (no missed pulse in
        the last ten cycles).
-     - rows startup_final, startup_function. The case held in the first cut (a stall at 1.299 V at slow_cold). Both rows are now met at every corner, the final output at least 2.006 V (finding 14).
+     - rows startup_final, startup_function. The case held in the first cut (a stall at 1.299 V at slow_cold). Both rows are now met at the five corners with the bias source that the README names, the final output at least 1.961 V (finding 14).
    * - 10
      - One fixed path resistance cannot hold VCR 0.88 at slow_hot and VOUT
        3.0 V at fast_cold: the spread of the path resistance is about 2:1.
@@ -127,7 +128,7 @@ Second review
      - Not built yet: size the path for slow_hot and add an output limiter that
        shortens the on-time near 3.0 V. The crossing corners slow_hot and
        fast_cold are run by ``signoff/crossings.toml``.
-     - signoff/crossings.toml rows. The case holds on the extracted channel: VCR 0.875 at slow_hot and VOUT 3.010 V at fast_cold. Both rows are pending, with the output regulator.
+     - signoff/crossings.toml rows. The case holds on the extracted channel: VCR 0.875 at slow_hot and VOUT 3.013 V at fast_cold. Both rows are pending, with the output regulator.
    * - 11
      - The extracted-channel rows would run with ideal wires between the
        channel's cells if the layout keys went to the leaf cells, while the
@@ -184,7 +185,7 @@ single blocks. Findings continue the numbering.
        gate_on and other_on; a bias-good that waits for the bias to be whole.
      - rows startup_final, startup_function, startup_both_on, both_on,
        both_on_2v2 at every corner; rearm_sense alone at ss, -20 C and 1.2, 1.5,
-       1.8 V (design notes); benches/review dip.sp and latched.sp. Met: the start-up runs end at 2.006 V or more with no missed pulse, and both gates are never above 0.4 V together in any steady or start-up run.
+       1.8 V (design notes); benches/review dip.sp and latched.sp. Met: the start-up runs end at 1.961 V or more (slow_hot) with no missed pulse, and both gates are never above 0.4 V together in any steady or start-up run.
    * - 15
      - The steady record is accepted with up to 0.5% of drift while the output
        still has several times that to go; vout_v is not scaled to the row's
@@ -258,11 +259,12 @@ Review of the revised plan
        working end, so start-up cycles near the passive level.
      - startup, recovery from dips
      - Every control cell works from 1.2 V VDDC at slow_cold; bias-good waits
-       for VDDC to stand about 0.1 V above vbn (1.21 V rising, 1.14 V falling
-       at slow_cold), below the passive output there.
+       for VDDC to stand at 1.24 times vbn (1.37 V rising, 1.35 V falling at
+       slow_cold), below the passive output there.
      - benches/delay.sp at 1.2, 1.3, 1.5 and 1.7 V at slow_cold (design
-       notes), benches/comparator.sp and rearm.sp at 1.2 V, startup rows.
-       Met: start-up rows at every corner.
+       notes), benches/comparator.sp and rearm.sp at 1.2 V, startup rows,
+       bias_good rows. Met: start-up rows at the five corners and with a
+       linear bias source at slow_cold.
    * - 21
      - The old gate-fall band with a spread of +-8% cannot hold VCR 0.88 at
        fast_hot; the process part alone is about +-7.6%.
@@ -610,3 +612,22 @@ at every corner.
      - State the agreement as a ratio as well, with the transistor points
        beside the model line.
      - Open, for the datasheet's work after the clamp.
+
+Start-up with the documented bias source
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - 47
+     - With a source that needs 0.2 V, bias-good rose at 0.61 to 0.85 V and
+       start-up stalled near 1.0 V.
+     - fails startup
+     - Bias-good needs 6 to 8 uA and 1.24 times vbn.
+     - startup rows at five corners, startup_linear, bias_good rows. Met.
