@@ -50,7 +50,9 @@ switches' drain junctions, and a 200 kohm resistor holds each switch gate at
 its source. Bias-good holds every latch reset until IBIAS exceeds 6 to 8 uA
 and VDDC stands at least 1.24 times the bias line, where a source that needs
 0.2 V across it delivers IBIAS in full. That is 1.23 V at ff and 85 C and
-1.37 V at ss and -20 C, 0.1 V below the passive output at the slow corners.
+1.37 V at ss and -20 C on the schematic (`Electrical characteristics`_), 0.1 V
+below the passive output at the slow corners (1.475 V at slow_cold, from a
+start-up run on the extracted channel with IBIAS off, outside CI).
 Bias-good falls again at 1.22 times the bias line (1.21 to 1.35 V), with the
 full current still flowing, so a dip of the output hands the switches back to
 passive rectification until the bias is whole again.
